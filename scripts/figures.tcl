@@ -85,6 +85,126 @@ proc figures::restart {folder} {
     }
 }
 
+# Small-signal rejection in each load case that the deck wrote
+proc figures::psrr {folder} {
+    set files [lsort [glob -nocomplain -directory $folder psrr-*.dat]]
+    if {[llength $files] != 4} {
+        error "expected four load cases psrr-*.dat, found [llength $files]"
+    }
+    foreach path $files {
+        set table [measure::read_table $path]
+        set frequency [measure::column $table frequency]
+        foreach name {vref vreg vbat} {
+            set $name [list [measure::column $table $name] [measure::column $table $name:im]]
+        }
+        measure::figure psrr_1k_db [measure::ratio_db $frequency $vref $vbat 1e3]
+        measure::figure psrr_10k_db [measure::ratio_db $frequency $vref $vbat 1e4]
+        measure::figure psrr_10m_db [measure::ratio_db $frequency $vref $vbat 1e7]
+        measure::figure rail_1k_db [measure::ratio_db $frequency $vreg $vbat 1e3]
+        measure::figure core_1k_db [measure::ratio_db $frequency $vref $vreg 1e3]
+    }
+}
+
+# Tian's two runs of one loop, as the complex pairs that measure::tian takes
+proc figures::tian_run {path} {
+    set table [measure::read_table $path]
+    set pairs {}
+    foreach a [measure::column $table node] b [measure::column $table node:im] \
+            c [measure::column $table current_through] d [measure::column $table current_through:im] {
+        lappend pairs $a $b $c $d
+    }
+    return [list [measure::column $table frequency] $pairs]
+}
+
+proc figures::loop {folder} {
+    foreach loop {core prereg} {
+        foreach current {0 1u} {
+            lassign [tian_run [file join $folder loop-$loop-v-$current.dat]] frequency one
+            lassign [tian_run [file join $folder loop-$loop-i-$current.dat]] other two
+            if {$frequency ne $other} {
+                error "the two runs of the $loop loop at $current have other frequencies"
+            }
+            measure::figure ${loop}_pm_deg [measure::phase_margin $frequency [measure::tian $one $two]]
+        }
+    }
+}
+
+# Every point of a dc sweep must still be in the ready state.
+proc figures::check_ready {table} {
+    foreach ready [measure::column $table ready] start [measure::column $table start_hv] {
+        if {$ready < $figures::ready_level || $start > 0.5} {
+            error "a point of the sweep left the ready state (ready $ready V, start_hv $start V)"
+        }
+    }
+}
+
+proc figures::tc {folder} {
+    set table [table $folder tc.dat]
+    check_ready $table
+    set temperature [measure::column $table temp-sweep]
+    measure::figure tc_ppm [measure::box_tc $temperature [measure::column $table vref]]
+    set stage [measure::column $table stage1]
+    measure::figure stage1_min_v [tcl::mathfunc::min {*}$stage]
+    measure::figure stage1_max_v [tcl::mathfunc::max {*}$stage]
+}
+
+proc figures::loadreg {folder} {
+    set table [table $folder loadreg.dat]
+    check_ready $table
+    set vref [measure::column $table vref]
+    measure::figure dvref_mv [expr {1e3 * ([tcl::mathfunc::max {*}$vref] - [tcl::mathfunc::min {*}$vref])}]
+}
+
+proc figures::noise {folder} {
+    set table [table $folder noise.dat]
+    set noise [measure::rms_noise [measure::column $table frequency] [measure::column $table density] 10 1e5]
+    measure::figure vn_uvrms [expr {$noise * 1e6}]
+}
+
+proc figures::pd {folder} {
+    set table [table $folder pd.dat]
+    lassign [columns $table time ready isupply] time ready isupply
+    set end [lindex $time end]
+    if {[measure::maximum $time $ready [expr {$end - $figures::window}] $end] >= $figures::ready_level} {
+        error "ready is high with pd high"
+    }
+    measure::figure ipd_na [expr {1e9 * [measure::average $time $isupply [expr {$end - $figures::window}] $end]}]
+}
+
+proc figures::mismatch {folder} {
+    set table [table $folder mismatch.dat]
+    lassign [columns $table time vref ready] time vref ready
+    set end [lindex $time end]
+    set from [expr {$end - $figures::window}]
+    if {[measure::minimum $time $ready $from $end] < $figures::ready_level} {
+        error "ready is not high at the end of the run"
+    }
+    measure::figure vref_mv [expr {1e3 * [measure::average $time $vref $from $end]}]
+}
+
+# 10 kHz ripple: two periods to settle after it starts at 500 us, then three measured
+proc figures::ripple {folder} {
+    set table [table $folder ripple.dat]
+    lassign [columns $table time vref ready battery] time vref ready battery
+    set from 700e-6
+    if {[measure::minimum $time $ready $from [lindex $time end]] < $figures::ready_level} {
+        error "ready is not high during the ripple"
+    }
+    set out [measure::amplitude $time $vref 1e4 $from 3]
+    set in [measure::amplitude $time $battery 1e4 $from 3]
+    measure::figure psrr_10k_db [expr {20 * log10($out / $in)}]
+}
+
+# The rail on the start-up reference while the battery is swept
+proc figures::startrail {folder} {
+    set table [table $folder startrail.dat]
+    lassign [columns $table time vreg sweep] time vreg sweep
+    set from [measure::first_cross $time $sweep 0.5 rise]
+    set end [lindex $time end]
+    measure::figure vreg_min_v [measure::minimum $time $vreg $from $end]
+    measure::figure vreg_max_v [measure::maximum $time $vreg $from $end]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 1 || [llength $argv] > 2} {
         puts stderr "usage: tclsh figures.tcl BENCH \[FOLDER\]"

@@ -54,3 +54,16 @@ test mim.none {
 test mim.no_header {
     lindex [run tclsh $mim_script [file join $scratch no_header.spice] [file join $scratch mim] top [file join $cases mim_three.spice]] 0
 } 1
+
+# House rules of the leaves
+
+set leaves_script [file join $root scripts check_leaves.tcl]
+test leaves.clean {lindex [run tclsh $leaves_script [file join $cases leaves_clean.spice]] 0} 0
+test leaves.faults {
+    lassign [run tclsh $leaves_script [file join $cases leaves_bad.spice]] code output
+    list $code [string match "*cell.c1 is an ideal element*" $output] [string match "*cell.xm1 (sky130_fd_pr__nfet_01v8) has no pd*" $output] \
+        [string match "*cell.xu1 gives m= to unit*" $output] [string match "*cell.xq1 uses nokit_pnp*" $output] \
+        [string match "*4 against the rules*" $output]
+} {1 1 1 1 1 1}
+test leaves.missing {lindex [run tclsh $leaves_script [file join $cases no_such.spice]] 0} 1
+test leaves.garbled {lindex [run tclsh $leaves_script [file join $cases domains_open.spice]] 0} 1

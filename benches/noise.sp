@@ -1,0 +1,23 @@
+* REMBAR output noise at vref in the ready state
+
+.include ../netlist/rembar.spice
+.include common/supplies.inc
+
+.param cload=10p iload=1u battery_ac=1
+
+vpd_source pd_drive 0 0
+rpd pd_drive pd 1k
+xdut vbat dvdd 0 pd ready vref rembar
+
+.nodeset v(vref)=1.2 v(xdut.vreg)=1.75 v(ready)={dvdd}
+
+.include common/ready_state.inc
+
+.control
+noise v(vref) vbat_source dec 20 10 100k 1
+setplot noise1
+let density = onoise_spectrum
+wrdata noise.dat density
+.endc
+
+.end

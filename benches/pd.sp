@@ -1,0 +1,23 @@
+* REMBAR power-down current with pd held high from the battery ramp on
+
+.include ../netlist/rembar.spice
+.include common/supplies.inc
+
+.param cload=10p iload=0 battery_ac=0
+
+vpd_source pd_drive 0 dc {dvdd} pwl(0 0 10u {dvdd})
+rpd pd_drive pd 1k
+xdut vbat dvdd 0 pd ready vref rembar
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ready) v(xdut.vreg) i(vbat_source) i(vdvdd_source) i(vpd_source)
+tran 0.5u 300u uic
+let ready = v(ready)
+let vreg = v(xdut.vreg)
+let isupply = -i(vbat_source) - i(vdvdd_source) - i(vpd_source)
+wrdata pd.dat ready vreg isupply
+.endc
+
+.end

@@ -1,0 +1,25 @@
+* REMBAR start-up from a 10 us battery ramp with zero initial conditions
+
+.include ../netlist/rembar.spice
+.include common/supplies.inc
+
+.param cload=10p iload=0 battery_ac=0
+
+vpd_source pd_drive 0 0
+rpd pd_drive pd 1k
+xdut vbat dvdd 0 pd ready vref rembar
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vref) v(ready) v(xdut.vreg) v(xdut.xopen.xstart.divider_top) v(xdut.xopen.xstart.divider_tap) i(vbat_source) i(vdvdd_source)
+tran 0.25u 800u uic
+let vref = v(vref)
+let ready = v(ready)
+let vreg = v(xdut.vreg)
+let divider = v(xdut.xopen.xstart.divider_top) - v(xdut.xopen.xstart.divider_tap)
+let isupply = -i(vbat_source) - i(vdvdd_source)
+wrdata startup.dat vref ready vreg divider isupply
+.endc
+
+.end
