@@ -195,14 +195,22 @@ proc figures::ripple {folder} {
     measure::figure psrr_10k_db [expr {20 * log10($out / $in)}]
 }
 
-# The rail on the start-up reference while the battery is swept
+# The rail on the start-up reference while the battery is swept, at the
+# samples inside the sweep's window
 proc figures::startrail {folder} {
     set table [table $folder startrail.dat]
     lassign [columns $table time vreg sweep] time vreg sweep
-    set from [measure::first_cross $time $sweep 0.5 rise]
-    set end [lindex $time end]
-    measure::figure vreg_min_v [measure::minimum $time $vreg $from $end]
-    measure::figure vreg_max_v [measure::maximum $time $vreg $from $end]
+    set inside {}
+    foreach value $vreg flag $sweep {
+        if {$flag >= 0.5} {
+            lappend inside $value
+        }
+    }
+    if {[llength $inside] < 2} {
+        error "the sweep's window holds fewer than two samples"
+    }
+    measure::figure vreg_min_v [tcl::mathfunc::min {*}$inside]
+    measure::figure vreg_max_v [tcl::mathfunc::max {*}$inside]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -49,3 +49,38 @@ test startup.unknown_bench {
 set restart [run_figures restart restart_good]
 test restart.both {regexp -all -line {^t_ready_us = 179\.88} $restart} 2
 test restart.peaks {regexp -all -line {^vreg_peak_v = 1\.9$} $restart} 2
+
+# Rejection: every load case is printed, so the 1 pF, 0 A case's -30 dB stands
+
+set psrr [run_figures psrr psrr_good]
+test psrr.1k {lsort -unique [regexp -all -inline -line {^psrr_1k_db = \S+$} $psrr]} {{psrr_1k_db = -60}}
+test psrr.10m_all {lsort [lmap line [regexp -all -inline -line {^psrr_10m_db = \S+$} $psrr] {lindex $line 2}]} {-30 -40 -40 -40}
+test psrr.10k {figure_of $psrr psrr_10k_db} -53.9794 0.001
+test psrr.rail {figure_of $psrr rail_1k_db} -40 1e-6
+test psrr.core {figure_of $psrr core_1k_db} -20 1e-6
+test psrr.three_cases {lindex [run tclsh $figures_script psrr [file join $cases psrr_three]] 0} 1
+
+# Loops: 51.83 degrees with a second pole at crossover, 90 with none
+
+set loop [run_figures loop loop_good]
+test loop.core {lsort -unique [lmap line [regexp -all -inline -line {^core_pm_deg = \S+$} $loop] {format %.1f [lindex $line 2]}]} 51.8
+test loop.prereg {lsort -unique [lmap line [regexp -all -inline -line {^prereg_pm_deg = \S+$} $loop] {format %.0f [lindex $line 2]}]} 90
+test loop.count {regexp -all -line {_pm_deg = } $loop} 4
+test loop.missing_run {lindex [run tclsh $figures_script loop [file join $cases psrr_good]] 0} 1
+
+# Temperature, load, noise, power-down, mismatch, ripple and the start-up rail
+
+set tc [run_figures tc tc_good]
+test tc.box {figure_of $tc tc_ppm} 16.644 0.005
+test tc.stage {list [figure_of $tc stage1_min_v] [figure_of $tc stage1_max_v]} {0.5 0.6}
+test tc.left_ready {lindex [run tclsh $figures_script tc [file join $cases tc_left_ready]] 0} 1
+test loadreg.slope {figure_of [run_figures loadreg loadreg_good] dvref_mv} 1.0 1e-6
+test noise.figure {figure_of [run_figures noise noise_good] vn_uvrms} 31.62 0.01
+test pd.current {figure_of [run_figures pd pd_good] ipd_na} 50.0 1e-6
+test pd.ready_high {lindex [run tclsh $figures_script pd [file join $cases pd_ready_high]] 0} 1
+test mismatch.vref {figure_of [run_figures mismatch mismatch_good] vref_mv} 1203.4 1e-6
+test ripple.psrr {figure_of [run_figures ripple ripple_good] psrr_10k_db} -80.0 0.05
+test startrail.window {
+    set found [run_figures startrail startrail_good]
+    list [figure_of $found vreg_min_v] [figure_of $found vreg_max_v]
+} {1.6 1.8}
