@@ -21,45 +21,16 @@ vmlevels levels_in levels_d 0
 xllevels levels_d levels_d 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 .control
-save vbat i(vbatsrc) i(vmprereg) i(vmcore) i(vmready) i(vmstartref) i(vmlevels)
+set wr_singlescale
+set wr_vecnames
+save i(vbatsrc) i(vmprereg) i(vmcore) i(vmready) i(vmstartref) i(vmlevels)
 tran 20n 150u 0 100n
-
-* ib_core settling: last sample outside a 10 % band around its final value
-let icore = i(vmcore)
-let npts = length(icore)
-let ifinal = icore[npts-1]
-let t_start_us = 1e6*time[npts-1]
-let k = npts-1
-let found = 0
-while k > 0
-  if abs(icore[k]-ifinal) > 0.1*abs(ifinal)
-    let t_start_us = 1e6*time[k+1]
-    let found = 1
-    break
-  end
-  let k = k-1
-end
-if found = 0
-  let t_start_us = 0
-end
-if abs(ifinal) < 1e-9
-  let t_start_us = 1e3
-end
-
-let ib_prereg_na = 1e9*i(vmprereg)[npts-1]
-let ib_core_na = 1e9*ifinal
-let ib_ready_na = 1e9*i(vmready)[npts-1]
-let ib_startref_na = 1e9*i(vmstartref)[npts-1]
-let ib_levels_na = 1e9*i(vmlevels)[npts-1]
-let ibias_total_na = -1e9*i(vbatsrc)[npts-1]
-let ibias_peak_ua = 1e6*vecmax(-i(vbatsrc))
-print t_start_us
-print ib_prereg_na
-print ib_core_na
-print ib_ready_na
-print ib_startref_na
-print ib_levels_na
-print ibias_total_na
-print ibias_peak_ua
+let prereg = i(vmprereg)
+let core = i(vmcore)
+let ready = i(vmready)
+let startref = i(vmstartref)
+let levels = i(vmlevels)
+let total = -i(vbatsrc)
+wrdata bias.dat prereg core ready startref levels total
 .endc
 .end

@@ -32,6 +32,8 @@ set figures::window 20e-6
 proc figures::start_up {table start} {
     lassign [columns $table time vref ready vreg] time vref ready vreg
     set end [lindex $time end]
+    # ngspice's first row can come a step after zero
+    set start [expr {max($start, [lindex $time 0])}]
     set window_start [expr {$end - $figures::window}]
     if {$window_start <= $start} {
         error "the run ends too soon after the start at $start"
@@ -83,6 +85,25 @@ proc figures::restart {folder} {
             measure::figure $figure [dict get $found $figure]
         }
     }
+}
+
+# Master bias alone: ib_core settles into a 10% band, and every output's
+# final current
+proc figures::bias {folder} {
+    set table [table $folder bias.dat]
+    set time [measure::column $table time]
+    set end [lindex $time end]
+    set core [measure::column $table core]
+    set final [measure::average $time $core [expr {$end - 1e-6}] $end]
+    if {abs($final) < 1e-9} {
+        error "ib_core is below 1 nA at the end of the run"
+    }
+    measure::figure t_start_us [expr {1e6 * [measure::settle_time $time $core $final 0.1]}]
+    foreach name {prereg core ready startref levels} {
+        set value [measure::average $time [measure::column $table $name] [expr {$end - 1e-6}] $end]
+        measure::figure ib_${name}_na [expr {1e9 * $value}]
+    }
+    measure::figure ibias_total_na [expr {1e9 * [measure::average $time [measure::column $table total] [expr {$end - 1e-6}] $end]}]
 }
 
 # Small-signal rejection in each load case that the deck wrote

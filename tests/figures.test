@@ -84,3 +84,9 @@ test startrail.window {
     set found [run_figures startrail startrail_good]
     list [figure_of $found vreg_min_v] [figure_of $found vreg_max_v]
 } {1.6 1.8}
+
+set bias [run_figures bias bias_good]
+test bias.start {figure_of $bias t_start_us} 9.955 0.001
+test bias.core {figure_of $bias ib_core_na} 245.0 1e-6
+test bias.total {figure_of $bias ibias_total_na} 830.0 1e-6
+test bias.no_table {lindex [run tclsh $figures_script bias [file join $cases pd_good]] 0} 1

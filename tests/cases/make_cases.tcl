@@ -167,3 +167,13 @@ for {set step 0} {$step <= 1000} {incr step} {
     lappend rows [list $time $vreg [expr {$step < 250 ? 0.0 : 1.0}]]
 }
 write_table [file join $here startrail_good startrail.dat] {time vreg sweep} $rows
+
+# Master bias: ib_core is 0 to 5 us, 300 nA to 10 us, then 245 nA; it enters
+# its 10% band (269.5 nA) at 9.955 us on a 0.1 us grid.
+set rows {}
+for {set step 0} {$step <= 1000} {incr step} {
+    set time [expr {$step * 1e-7}]
+    set core [expr {$step < 50 ? 0.0 : ($step < 100 ? 300e-9 : 245e-9)}]
+    lappend rows [list $time 240e-9 $core 98e-9 97e-9 49e-9 830e-9]
+}
+write_table [file join $here bias_good bias.dat] {time prereg core ready startref levels total} $rows
