@@ -11,10 +11,6 @@ rpd pd_drive pd 1k
 xdut vbat dvdd 0 pd ready vref rembar
 iload_sink vref 0 dc 0
 
-.nodeset v(vref)=1.2 v(xdut.vreg)=1.75 v(ready)={dvdd}
-
-.include common/ready_state.inc
-
 .control
 save v(vref) v(ready) v(xdut.xopen.start_hv)
 dc iload_sink 0 1u 50n

@@ -17,10 +17,6 @@ icore_inject 0 vref_drive dc 0 ac {core_i}
 vprereg_break vreg vreg_drive dc 0 ac {prereg_v}
 iprereg_inject 0 vreg_drive dc 0 ac {prereg_i}
 
-.nodeset v(vref)=1.2 v(vreg)=1.75 v(ready)={dvdd}
-
-.include common/ready_state.inc
-
 .control
 foreach current 0 1u
   alterparam iload = $current

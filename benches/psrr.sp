@@ -9,10 +9,6 @@ vpd_source pd_drive 0 0
 rpd pd_drive pd 1k
 xdut vbat dvdd 0 pd ready vref rembar
 
-.nodeset v(vref)=1.2 v(xdut.vreg)=1.75 v(ready)={dvdd}
-
-.include common/ready_state.inc
-
 .control
 save v(vref) v(ready) v(vbat) v(xdut.vreg)
 foreach load 1p 10p

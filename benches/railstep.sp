@@ -1,48 +1,46 @@
-Bandgap core rail step from 1.50 to 1.87 V
-* ib_core is scaled with the corner as in the core unit bench, keyed to the battery voltage.
-.param ibias = {vdd < 2.5 ? 150n : (vdd > 3.45 ? 375n : 250n)}
-.param ikick = {ibias*0.2}
-.param cload = 10p
-.param iload = 1u
-.param vlow = 1.50
-.param vhigh = 1.87
+* REMBAR core alone in the ready state, rail stepped from 1.50 to 1.87 V
 
-* supplies, rail ramp to 1.50 V and a 10 us step to 1.87 V at 150 us
-vbat bat 0 {vdd}
-vsup sup 0 pwl(0 0 20u {vlow} 150u {vlow} 160u {vhigh})
-rsup sup vreg 1k
-ibc bat ib pwl(0 0 10u {ibias})
+.param cload=10p iload=1u
+.param vlow=1.50 vhigh=1.87
 
-* kick sink, on for the start-up pulse, and held on when vgate is 1
-vkon kon 0 pwl(0 1 60u 1 61u 0)
-vgate gate 0 dc 0
-bkick kick 0 i = {ikick}*max(v(kon),v(gate))*(1-exp(-max(v(kick),0)/0.025))
+* The master bias feeds ib_core as in the IP, and its other outputs see diode loads
+vbat_source battery 0 pwl(0 0 10u {vdd})
+rbattery battery vbat 10
+xbias vbat 0 pd_hv ib_prereg ib_core ib_ready ib_startref ib_levels rembar_bias
+rpd pd_hv 0 10k
+xprereg_load ib_prereg ib_prereg 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xready_load ib_ready ib_ready 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xstartref_load ib_startref ib_startref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlevels_load ib_levels ib_levels 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-xdut vreg 0 ib kick vref vref rembar_core
+* Rail ramp to 1.50 V, then a 10 us step to 1.87 V at 150 us
+vrail_source rail 0 pwl(0 0 20u {vlow} 150u {vlow} 160u {vhigh})
+rrail rail vreg 1k
 
-* load
-cl vref 0 {cload}
-rl vref 0 {1.23/iload}
+* Kick sink of 50 nA, on for the start-up pulse, and held on when kick_hold is 1
+vkick_pulse kick_on 0 pwl(0 1 60u 1 61u 0)
+vkick_hold kick_hold 0 dc 0
+bkick kick 0 i = 50n * max(v(kick_on), v(kick_hold)) * (1 - exp(-max(v(kick), 0) / 0.025))
+
+xdut vreg 0 ib_core kick vref vref rembar_core
+
+rload vref 0 {1.2 / max(iload, 1e-12)}
+cvref vref 0 {cload}
 
 .control
-save v(vref) v(vreg)
+set wr_singlescale
+set wr_vecnames
+option method=gear
+save v(vref)
 
-* kick off during the step
-tran 0.2u 300u
-meas tran vref_low find v(vref) at=145u
-meas tran vref_high find v(vref) at=300u
-meas tran vref_max max v(vref) from=145u to=300u
-meas tran vref_min min v(vref) from=145u to=300u
-let dvref_mv = abs(vref_high-vref_low)*1e3
-let dvref_peak_mv = max(vref_max-vref_low, vref_low-vref_min)*1e3
-print dvref_mv dvref_peak_mv
+tran 0.2u 300u uic
+let vref = v(vref)
+wrdata railstep-off.dat vref
 
-* kick on during the step
-alter vgate dc=1
-tran 0.2u 300u
-meas tran vref_kick_low find v(vref) at=145u
-meas tran vref_kick_high find v(vref) at=300u
-let dvref_mv = abs(vref_kick_high-vref_kick_low)*1e3
-print dvref_mv
+alter vkick_hold dc=1
+tran 0.2u 300u uic
+let vref = v(vref)
+wrdata railstep-on.dat vref
 .endc
+
 .end

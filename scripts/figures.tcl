@@ -106,6 +106,18 @@ proc figures::bias {folder} {
     measure::figure ibias_total_na [expr {1e9 * [measure::average $time [measure::column $table total] [expr {$end - 1e-6}] $end]}]
 }
 
+# Core alone: the settled change of Vref for the rail step at 150 us, with
+# the kick off and then held on
+proc figures::railstep {folder} {
+    foreach name {railstep-off.dat railstep-on.dat} {
+        set table [table $folder $name]
+        lassign [columns $table time vref] time vref
+        set before [measure::average $time $vref 140e-6 150e-6]
+        set after [measure::average $time $vref 290e-6 300e-6]
+        measure::figure dvref_mv [expr {1e3 * abs($after - $before)}]
+    }
+}
+
 # Small-signal rejection in each load case that the deck wrote
 proc figures::psrr {folder} {
     set files [lsort [glob -nocomplain -directory $folder psrr-*.dat]]
@@ -162,7 +174,7 @@ proc figures::check_ready {table} {
 proc figures::tc {folder} {
     set table [table $folder tc.dat]
     check_ready $table
-    set temperature [measure::column $table temp-sweep]
+    set temperature [measure::column $table temperature]
     measure::figure tc_ppm [measure::box_tc $temperature [measure::column $table vref]]
     set stage [measure::column $table stage1]
     measure::figure stage1_min_v [tcl::mathfunc::min {*}$stage]

@@ -90,3 +90,7 @@ test bias.start {figure_of $bias t_start_us} 9.955 0.001
 test bias.core {figure_of $bias ib_core_na} 245.0 1e-6
 test bias.total {figure_of $bias ibias_total_na} 830.0 1e-6
 test bias.no_table {lindex [run tclsh $figures_script bias [file join $cases pd_good]] 0} 1
+
+set railstep [run_figures railstep railstep_good]
+test railstep.both {lmap line [regexp -all -inline -line {^dvref_mv = \S+$} $railstep] {lindex $line 2}} {0.5 0.8}
+test railstep.no_table {lindex [run tclsh $figures_script railstep [file join $cases bias_good]] 0} 1

@@ -112,8 +112,8 @@ for {set temperature -40} {$temperature <= 125} {incr temperature 5} {
     lappend rows [list $temperature $vref 1.8 0.0 $stage]
     lappend left [list $temperature $vref [expr {$temperature == 100 ? 0.1 : 1.8}] 0.0 $stage]
 }
-write_table [file join $here tc_good tc.dat] {temp-sweep vref ready start_hv stage1} $rows
-write_table [file join $here tc_left_ready tc.dat] {temp-sweep vref ready start_hv stage1} $left
+write_table [file join $here tc_good tc.dat] {temperature vref ready start_hv stage1} $rows
+write_table [file join $here tc_left_ready tc.dat] {temperature vref ready start_hv stage1} $left
 
 # Vref falls 1 mV per uA of load
 set rows {}
@@ -177,3 +177,14 @@ for {set step 0} {$step <= 1000} {incr step} {
     lappend rows [list $time 240e-9 $core 98e-9 97e-9 49e-9 830e-9]
 }
 write_table [file join $here bias_good bias.dat] {time prereg core ready startref levels total} $rows
+
+# Rail step: Vref moves from 1.2 V by +0.5 mV with the kick off and -0.8 mV
+# with it on, with a 3 mV spike during the step that the settled change ignores
+foreach name {railstep-off railstep-on} shift {0.5e-3 -0.8e-3} {
+    set rows {}
+    for {set step 0} {$step <= 300} {incr step} {
+        set vref [expr {$step <= 150 ? 1.2 : ($step < 160 ? 1.203 : 1.2 + $shift)}]
+        lappend rows [list [expr {$step * 1e-6}] $vref]
+    }
+    write_table [file join $here railstep_good $name.dat] {time vref} $rows
+}
