@@ -188,10 +188,34 @@ proc figures::loadreg {folder} {
     measure::figure dvref_mv [expr {1e3 * ([tcl::mathfunc::max {*}$vref] - [tcl::mathfunc::min {*}$vref])}]
 }
 
+# Output noise from 10 Hz to 100 kHz, and the devices whose share the kit's
+# models leave undefined or below zero, each named on standard error
 proc figures::noise {folder} {
     set table [table $folder noise.dat]
     set noise [measure::rms_noise [measure::column $table frequency] [measure::column $table density] 10 1e5]
     measure::figure vn_uvrms [expr {$noise * 1e6}]
+
+    set path [file join $folder noise_devices.txt]
+    if {![file readable $path]} {
+        error "no per-device noise in $path"
+    }
+    set handle [open $path]
+    set suspects 0
+    set shares 0
+    foreach line [split [::read $handle] "\n"] {
+        if {[regexp {^(onoise_total\.\S+)\s*=\s*(\S+)} $line -> name value]} {
+            incr shares
+            if {![string is double -strict $value] || [string match -nocase *nan* $value] || $value < 0} {
+                incr suspects
+                puts stderr "noise: $name = $value"
+            }
+        }
+    }
+    close $handle
+    if {$shares == 0} {
+        error "$path lists no device's share of the output noise"
+    }
+    measure::figure noise_suspect_devices $suspects
 }
 
 proc figures::pd {folder} {

@@ -94,3 +94,5 @@ test bias.no_table {lindex [run tclsh $figures_script bias [file join $cases pd_
 set railstep [run_figures railstep railstep_good]
 test railstep.both {lmap line [regexp -all -inline -line {^dvref_mv = \S+$} $railstep] {lindex $line 2}} {0.5 0.8}
 test railstep.no_table {lindex [run tclsh $figures_script railstep [file join $cases bias_good]] 0} 1
+test noise.suspects {figure_of [run_figures noise noise_good] noise_suspect_devices} 2
+test noise.no_devices {lindex [run tclsh $figures_script noise [file join $cases noise_no_devices]] 0} 1

@@ -1,6 +1,7 @@
 # Writes the synthetic waveform tables in this folder; their values are set here
 #
-# Usage: tclsh tests/cases/make_cases.tcl   (rewrites startup_*/ and restart_*/)
+# Usage: tclsh tests/cases/make_cases.tcl
+# The hand-written files beside them (*.spice, table_*.dat, noise_good/noise_devices.txt) are not touched.
 
 set here [file dirname [file normalize [info script]]]
 
@@ -129,6 +130,7 @@ for {set k 0} {$k <= 80} {incr k} {
     lappend rows [list [expr {10 ** (1 + $k / 20.0)}] 1e-7]
 }
 write_table [file join $here noise_good noise.dat] {frequency density} $rows
+write_table [file join $here noise_no_devices noise.dat] {frequency density} $rows
 
 # 50 nA in power-down; and a case whose ready stays high
 set rows {}
