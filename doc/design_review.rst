@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan of REMBAR was read by reviewers who had no part in it, working concrete cases through it by hand. The table keeps each fault they could show, how the circuit as built answers it, and the run that covers it. A second reading of the plan added the cases R2-1 to R2-3. Runs are named as ``signoff sim signoff/rembar.toml BENCH`` benches, as rows of signoff/rembar.toml, or as make targets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - DR-1
+     - A 3 pF gate-to-battery capacitor against the folded cascode's 1 Gohm output put two low poles in the pre-regulator loop, crossing near 0.7 MHz with about 2 degrees of margin. A plain Miller capacitor lets the pass gate follow the rail at 10 MHz.
+     - Breaks the pre-regulator's stability and its rail.
+     - Current-buffer compensation in rembar_prereg: 0.6 pF from the pass drain into the output-side cascode's source, 2 pF from the pass gate to vbat, a 2 uA feedback divider as the rail's bleeder, and a 10 Mohm, 1.5 pF low-pass on the Vref input. Cc sits on vreg_drive so that opening the loop bench's break pair does not also open the compensation.
+     - loop bench (rows prereg_phase_margin and core_phase_margin) at 2.1 and 3.6 V, 1 and 10 pF, and 0 and 1 uA at every corner; startup_rail_peak.
+   * - DR-2
+     - A series switch passing 1.1 to 1.3 V has no overdrive at slow_cold, in either polarity of g5v0d10v5, so the reference stalls near 0.9 V and the rail near 1.3 V.
+     - Breaks rail_ready, vref_corners and ready_time at slow_cold.
+     - No switch in the reference path. rembar_prereg has two NMOS input pairs sharing the feedback input, and start_hv steers the tail current between them through a PMOS pair driven by a ramp of about 4 nA into 0.5 pF, so the rail moves over some 60 us.
+     - startup and startrail at slow_cold (rows rail_ready, rail_startup_low, vref_corners, ready_time), restart.
+   * - DR-3
+     - A PMOS output stage driven from the NMOS mirror moves its gate-source voltage with the rail, so vref/vreg is only -22 to -28 dB and the offset tracks the rail.
+     - Breaks psrr_1k and core_settled_at_ready, and takes the margin of tc and load_regulation.
+     - rembar_core drives an NMOS common-source stage from the mirror side, with a 36-finger PMOS pull-up from vreg that carries both branches and 1 uA of load at slow_cold.
+     - railstep (row railstep_vref), psrr with rail_1k_db and core_1k_db printed, tc and loadreg at every corner.
+   * - DR-4
+     - start_hv, high at the battery voltage while the rail is at 0 V, was a port of a 1.8 V block.
+     - Breaks device ratings and power-down.
+     - The detector ends its kick from its own threshold and has no start_hv port. Every battery-domain net reaches 5 V devices only.
+     - ``make domains`` (scripts/check_domains.tcl), run by ``make test``; it fails if vbat, start_hv, pd_hv or vdiv reaches a 1.8 V MOS.
+   * - DR-5
+     - 1.458 times 1.34 V is 1.954 V, so a clamp with the whole start-up window leaves nothing for the pre-regulator's own error.
+     - Breaks rail_startup_high and rail_startup_low.
+     - 15 mV of the window is the pre-regulator's. rembar_startref holds vdiv inside 1.039 to 1.327 V with a knee of one VEB plus a PTAT drop carried by the master bias's PTAT current.
+     - startrail at every corner; ``make clamp`` runs the start-up reference alone over the battery range at slow_cold and fast_hot and keeps vdiv's extremes in records/.
+   * - DR-6
+     - The rail was to pass 1.5 V within 30 us, faster than its loop, and a loop at 45 degrees overshoots a step by some 20%.
+     - Breaks device ratings on the 1.8 V core.
+     - The start-up reference is RC filtered with a time constant near 20 us, so the rail follows a slow ramp.
+     - Rows startup_rail_peak and restart_rail_peak, at most 1.95 V.
+   * - DR-7
+     - Before ready the kick and the bias start-up are on and the rail sits on the divider; all of it changes at ready, and a 10 nA kick into the first stage alone is some 16 mV at Vref.
+     - Breaks core_settled_at_ready.
+     - The kick ends at the detector's first upper trip, before the delay, and sinks from the top of R3 rather than from the first stage's output. The bias start-up quenches itself. The core holds Vref within 1 mV over a 1.50 to 1.87 V rail.
+     - railstep with the kick off and held on, at every corner; startup's settle_margin_us (row core_settled_at_ready).
+   * - DR-8
+     - The temperature coefficient had no budget, and an R3 of one or two units leaves K 0.13 to 0.37 from its best value.
+     - Risks tc.
+     - R1 and R2 are 52 units and R3 five units of one xhigh_po size, so K = 10.4 in steps of 0.2.
+     - tc at every corner, which prints the first stage's output level; the resistor unit bench resunit (doc/kit-res-xhigh-po.md), which shows that ngspice drops the body's temperature coefficient.
+   * - DR-9
+     - The offset gain is 1/beta = 12, and a 40-sample sigma can read 22% high.
+     - Risks vref_sigma.
+     - The lvt pair is 1800 um2 a side and the mirror 576 um2, for a computed sigma near 6 mV at Vref.
+     - mismatch bench, 40 fixed-seed samples at typical (row vref_sigma).
+   * - DR-10
+     - The detector had no pd input, so its delay capacitor kept a junction drop and the next delay after a release was short.
+     - Breaks core_settled_at_ready after a restart.
+     - pd_hv discharges the delay capacitor through one nfet_g5v0d10v5 in rembar_ready.
+     - restart (rows restart_ready_time and restart_settled_at_ready).
+   * - DR-11
+     - A drop of enable shorter than the synchroniser leaves the logic counting the IP as enabled while ready falls, and a sticky fault is raised.
+     - Breaks the control logic's function.
+     - The control logic is not built yet. Its rule is kept with it in signoff/pending: a falling ready is a fault only if enable has stayed high since ready was last seen high through the synchroniser.
+     - The logic bench, when built, toggles enable for one and two cycles and expects no fault.
+   * - R2-1
+     - A 2 us pd pulse during start-up discharges the rail and the delay capacitor but leaves the 20 us vdiv filter near its final value, so the pre-regulator sees a step instead of the slow ramp.
+     - Breaks device ratings through a rail overshoot.
+     - pd_hv discharges the vdiv filter capacitor and the clamp's tap through 5 V devices in rembar_startref.
+     - restart runs a second case with a 2 us pd pulse 10 us before the first ready, held to the same 1.95 V rail peak (row restart_rail_peak).
+   * - R2-2
+     - With a two-flop synchroniser, a one- or two-cycle drop of enable lets the logic see enable high with a stale synchronised ready, and then ready low: a false fault, and a stale high can also stop the start-up timeout.
+     - Breaks the control logic's function.
+     - Not built yet. The rule goes with rembar_ctrl: after enable is cleared, pd stays high until the synchronised ready is low, and only then is a new enable honoured and the timeout started.
+     - The logic bench, when built, runs one-cycle and two-cycle disables.
+   * - R2-3
+     - The loop rows sweep the load capacitance but not the load current, and at slow_cold the output NMOS of the core carries far less current with 1 uA of load, so its pole drops. The PSRR rows fix no load at all.
+     - Risks core_phase_margin and psrr_10m.
+     - The loop bench runs 0 and 1 uA for each listed load capacitance, and the psrr bench runs 1 and 10 pF at 0 and 1 uA. Every case's figure is printed under the row's name, so each one is judged.
+     - loop and psrr at every corner.
