@@ -147,6 +147,11 @@ proc ready::run {bench folder header netlist} {
     dict for {node value} $state {
         lappend nodesets ".nodeset v($node)=$value"
     }
+    # After ready the start-up divider floats between two open switches, and
+    # an operating point with floating xhigh_po strings falls into gmin and
+    # source stepping or an absurd solution. 1 Tohm from every node to ground
+    # (1.2 pA at vref) defines them.
+    lappend nodesets ".option rshunt=1e12"
     write [file join $folder ready.sp] [list "* $bench: analyses in the ready state" {*}$common {*}$nodesets {*}$corner \
         .control "set wr_singlescale" "set wr_vecnames" op "wrnodev point.ic" \
         "let vref_point = v(vref)" {set vref_ready = "$&vref_point"} {*}$control .endc .end]
