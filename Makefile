@@ -20,7 +20,7 @@ domains:
 	tclsh scripts/check_domains.tcl rembar_open $(CELLS) netlist/rembar_open.spice
 
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	signoff run $(CONFIG)
 
 # The start-up reference alone at the crossings of the battery range
 clamp:

@@ -2,9 +2,11 @@
 
 .param cload=10p iload=1u
 
-vbat_sweep sweep_battery 0 pwl(0 0 10u 2.1 250u 2.1 850u 3.6 1000u 3.6)
+* Start-up at the corner's battery, then down to 2.1 V and a slow sweep to
+* 3.6 V, read from 300 us on
+vbat_sweep sweep_battery 0 pwl(0 0 10u {vdd} 200u {vdd} 250u 2.1 300u 2.1 850u 3.6 1000u 3.6)
 rsweep sweep_battery vbat_start 10
-vwindow window 0 pwl(0 0 250u 0 251u 1)
+vwindow window 0 pwl(0 0 300u 0 301u 1)
 rwindow window 0 1meg
 
 * Held on the divider: start_hv pulled to the battery, pd_hv to ground

@@ -1,4 +1,4 @@
-# Reading hand-written SPICE netlists and walking their hierarchy
+# Reading SPICE netlists and walking their hierarchy
 
 namespace eval netlist {}
 

@@ -31,7 +31,7 @@ Every figure below is a schematic simulation with the kit's models, estimated wi
 | Divider current after ready, share of before | 0.01 | 6.6e-6 | 7.9e-6 | 1.1e-5 | startup |
 | Rail after ready (V) | 1.6 to 1.9 | 1.793 | 1.789 | 1.786 | startup |
 | Supply current after ready, no load, 3.3 V, 27 C (uA) | 16 | 8.77 | 7.60 | 10.33 | startup |
-| Rail on the start-up reference, 2.1 to 3.6 V battery (V) | 1.5 to 1.95 | 1.655 to 1.771 | 1.675 to 1.797 | 1.599 to 1.710 | startrail |
+| Rail on the start-up reference, 2.1 to 3.6 V battery (V) | 1.5 to 1.95 | 1.656 to 1.771 | 1.675 to 1.797 | 1.600 to 1.710 | startrail |
 | Master bias within 10% (us) | 30 | 10.6 | 12.0 | 10.3 | bias |
 | PSRR at 1 kHz (dB) | -60 | -72.0 | -65.3 | -71.1 | psrr |
 | PSRR at 10 kHz, small signal (dB) | | -51.6 | -47.3 | -54.0 | psrr |
