@@ -15,7 +15,7 @@ rpd pd_hv 0 10k
 
 xbias vbat_start 0 pd_hv ib_prereg ib_core ib_ready ib_startref ib_levels rembar_bias
 xstart vbat_start 0 start_hv pd_hv ib_startref vdiv rembar_startref
-xpre vbat_start 0 vdiv vref start_hv pd_hv ib_prereg vreg vreg rembar_prereg
+xpre vbat_start 0 vdiv vref start_hv pd_hv ib_prereg vreg vreg pass_gate rembar_prereg
 xcore vreg 0 ib_core kick vref vref rembar_core
 xready vreg 0 vref ib_ready pd_hv kick ready_lv rembar_ready
 

@@ -1,5 +1,5 @@
 * Pre-regulator: folded-cascode error amplifier with steered input pairs and a PMOS pass device
-.subckt rembar_prereg vbat vss vdiv vref start_hv pd_hv ib_prereg vreg_drive vreg
+.subckt rembar_prereg vbat vss vdiv vref start_hv pd_hv ib_prereg vreg_drive vreg gate
 
 * control inverters
 xmpdinvp pd_b pd_hv vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58

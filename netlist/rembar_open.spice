@@ -4,7 +4,7 @@
 
 xbias   vbat vss pd_hv ib_prereg ib_core ib_ready ib_startref ib_levels rembar_bias
 xstart  vbat vss start_hv pd_hv ib_startref vdiv rembar_startref
-xpre    vbat vss vdiv vref start_hv pd_hv ib_prereg vreg_drive vreg rembar_prereg
+xpre    vbat vss vdiv vref start_hv pd_hv ib_prereg vreg_drive vreg pass_gate rembar_prereg
 xcore   vreg vss ib_core kick vref_drive vref rembar_core
 xready  vreg vss vref ib_ready pd_hv kick ready_lv rembar_ready
 xlevels vbat vreg dvdd vss pd ready_lv ib_levels pd_hv start_hv ready rembar_levels
@@ -23,6 +23,7 @@ cw_vreg_drive vreg_drive vss 10f
 cw_pd_hv      pd_hv      vss 15f
 cw_start_hv   start_hv   vss 10f
 cw_vdiv       vdiv       vss 5f
+cw_pass_gate  pass_gate  vss 5f
 cw_ib_prereg  ib_prereg  vss 5f
 cw_ib_core    ib_core    vss 10f
 cw_ib_ready   ib_ready   vss 5f

@@ -6,7 +6,7 @@
 source [file join [file dirname [info script]] netlist.tcl]
 
 namespace eval domains {
-    variable battery_nets {vbat start_hv pd_hv vdiv}
+    variable battery_nets {vbat start_hv pd_hv vdiv pass_gate}
     variable low_voltage {^sky130_fd_pr__[np]fet_01v8}
     variable any_mos {^sky130_fd_pr__[np]fet_}
 }

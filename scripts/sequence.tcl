@@ -1,0 +1,1 @@
+# Figures of the ramp, brown-out and re-arm benches
