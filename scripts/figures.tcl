@@ -151,29 +151,29 @@ proc figures::check_ready {table} {
     }
 }
 
-proc figures::tc {folder} {
+proc figures::tc {folder {suffix ""}} {
     set table [table $folder tc.dat]
     check_ready $table
     set temperature [measure::column $table temperature]
-    measure::figure tc_ppm [measure::box_tc $temperature [measure::column $table vref]]
+    measure::figure tc${suffix}_ppm [measure::box_tc $temperature [measure::column $table vref]]
     set stage [measure::column $table stage1]
-    measure::figure stage1_min_v [tcl::mathfunc::min {*}$stage]
-    measure::figure stage1_max_v [tcl::mathfunc::max {*}$stage]
+    measure::figure stage1${suffix}_min_v [tcl::mathfunc::min {*}$stage]
+    measure::figure stage1${suffix}_max_v [tcl::mathfunc::max {*}$stage]
 }
 
-proc figures::loadreg {folder} {
+proc figures::loadreg {folder {suffix ""}} {
     set table [table $folder loadreg.dat]
     check_ready $table
     set vref [measure::column $table vref]
-    measure::figure dvref_mv [expr {1e3 * ([tcl::mathfunc::max {*}$vref] - [tcl::mathfunc::min {*}$vref])}]
+    measure::figure dvref${suffix}_mv [expr {1e3 * ([tcl::mathfunc::max {*}$vref] - [tcl::mathfunc::min {*}$vref])}]
 }
 
 # Output noise from 10 Hz to 100 kHz, and the devices whose share the kit's
 # models leave undefined or below zero, each named on standard error
-proc figures::noise {folder} {
+proc figures::noise {folder {name vn_uvrms}} {
     set table [table $folder noise.dat]
     set noise [measure::rms_noise [measure::column $table frequency] [measure::column $table density] 10 1e5]
-    measure::figure vn_uvrms [expr {$noise * 1e6}]
+    measure::figure $name [expr {$noise * 1e6}]
 
     set path [file join $folder noise_devices.txt]
     if {![file readable $path]} {

@@ -121,7 +121,7 @@ proc ready::node_voltages {path} {
     return $voltages
 }
 
-proc ready::run {bench folder header netlist} {
+proc ready::run {bench folder header netlist {figure_arguments {}}} {
     variable root
     variable start_up
     variable vref_tolerance
@@ -164,7 +164,7 @@ proc ready::run {bench folder header netlist} {
     if {$moved > $vref_tolerance} {
         error [format "the operating point's vref is %.2f mV from the start-up transient's" [expr {$moved * 1e3}]]
     }
-    figures::$bench $folder
+    figures::$bench $folder {*}$figure_arguments
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,0 +1,91 @@
+# Benches on the linear copy of res_xhigh_po, whose temperature coefficient and noise ngspice applies
+#
+# Usage: tclsh scripts/restored.tcl tc|loadreg|noise
+# Run as a signoff command bench. The cells of $SIGNOFF_NETLIST are copied into
+# $SIGNOFF_DIR/restored with every kit res_xhigh_po replaced by
+# rembar_res_xhigh_po_linear (benches/common/res_xhigh_po_linear.spice), and
+# the bench's own deck runs on that copy. Its figures carry "_restored" in
+# their names. noise runs the deck on the kit's model as well and prints both.
+
+source [file join [file dirname [info script]] ready_point.tcl]
+
+namespace eval restored {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable copy [file join $root benches common res_xhigh_po_linear.spice]
+}
+
+# The netlist's text with each kit xhigh_po instance on the linear copy, and
+# the number of instances replaced
+proc restored::substitute {text} {
+    set count [regsub -all -nocase {(\s)sky130_fd_pr__res_xhigh_po(?=\s|$)} $text {\1rembar_res_xhigh_po_linear} replaced]
+    return [list $replaced $count]
+}
+
+proc restored::netlist {source folder} {
+    variable copy
+    if {![file readable $source]} {
+        error "no netlist $source"
+    }
+    set handle [open $source]
+    set text [::read $handle]
+    close $handle
+    lassign [substitute $text] replaced count
+    if {$count == 0} {
+        error "$source holds no sky130_fd_pr__res_xhigh_po to replace"
+    }
+    file mkdir $folder
+    set path [file join $folder cells.spice]
+    set handle [open $path w]
+    puts $handle "* $count res_xhigh_po instances on the linear copy"
+    puts $handle ".include \"$copy\""
+    puts $handle $replaced
+    close $handle
+    return $path
+}
+
+# A plain deck with its transient analyses, run on the given cells
+proc restored::deck {bench folder header netlist} {
+    variable root
+    lassign [ready::split_deck [ready::flatten [file join $root benches $bench.sp]]] circuit control
+    ready::write [file join $folder $bench.sp] [list "* $bench on the linear resistor copy" \
+        ".include \"$netlist\"" {*}$circuit ".include \"$header\"" .control {*}$control .endc .end]
+    ready::simulate $folder $bench
+}
+
+proc restored::run {bench folder header netlist} {
+    set inside [file join $folder restored]
+    set cells [netlist $netlist $inside]
+    switch -- $bench {
+        tc {
+            deck tc $inside $header $cells
+            figures::tc $inside _restored
+        }
+        loadreg {
+            ready::run loadreg $inside $header $cells _restored
+        }
+        noise {
+            ready::run noise $folder $header $netlist
+            ready::run noise $inside $header $cells vn_restored_uvrms
+        }
+        default {
+            error "no restored form of the bench '$bench'"
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh restored.tcl tc|loadreg|noise"
+        exit 2
+    }
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists env($name)]} {
+            puts stderr "restored: $name is not set; run it as a signoff command bench"
+            exit 2
+        }
+    }
+    if {[catch {restored::run [lindex $argv 0] $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)} message]} {
+        puts stderr "restored: $message"
+        exit 1
+    }
+}
