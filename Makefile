@@ -5,7 +5,7 @@ CONFIG := signoff/rembar.toml
 CORNER ?= typical
 CELLS := $(wildcard cells/rembar_*.spice)
 
-.PHONY: startup test tests domains leaves signoff clamp crossings startup-mismatch
+.PHONY: startup test tests domains leaves signoff clamp crossings startup-mismatch FORCE
 
 # Main job: the whole IP starting from a battery ramp
 startup:
@@ -19,8 +19,11 @@ tests:
 domains:
 	tclsh scripts/check_domains.tcl rembar_open $(CELLS) netlist/rembar_open.spice
 
-signoff:
-	signoff run $(CONFIG)
+# Every configuration in signoff/, the drawn core first built from its script
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: layout
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # The start-up reference alone at the crossings of the battery range
 clamp:
@@ -38,16 +41,18 @@ RECORDS := benches/records.toml
 CROSSINGS := cold_full_battery hot_low_battery slow_low_passives fast_high_passives
 CROSSING_BENCHES := bias clamp unit_prereg railstep unit_ready unit_levels
 
-crossings:
+CROSSING_RECORDS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),records/crossings-$(bench)-$(corner).txt))
+
+# make -j4 crossings runs four at once; a failed run is kept with its exit status
+crossings: $(CROSSING_RECORDS)
+	grep -H "exit status" $(CROSSING_RECORDS)
+
+records/crossings-%.txt: FORCE
 	mkdir -p records
-	for bench in $(CROSSING_BENCHES); do \
-	  for corner in $(CROSSINGS); do \
-	    $(SIGNOFF) sim $(RECORDS) $$bench --corner $$corner --out build/records/$$bench-$$corner \
-	      > records/crossings-$$bench-$$corner.txt 2>&1; \
-	    echo "exit status $$?" >> records/crossings-$$bench-$$corner.txt; \
-	  done; \
-	done
-	grep -H "exit status" records/crossings-*.txt
+	$(SIGNOFF) sim $(RECORDS) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
+	  --out build/records/$* > $@ 2>&1; echo "exit status $$?" >> $@
+
+FORCE:
 
 # The whole IP from the 10 us ramp in 20 fixed-seed mismatch samples at slow_cold and fast_hot
 startup-mismatch:
@@ -56,3 +61,28 @@ startup-mismatch:
 	  --out build/records/startup-mismatch > records/startup-mismatch.txt 2>&1; \
 	echo "exit status $$?" >> records/startup-mismatch.txt
 	tail -n 5 records/startup-mismatch.txt
+
+# Layout of the bandgap core, drawn by the Magic script into build/layout
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/rembar_core.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/rembar_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep "^layout:" build/layout/magic.log
+	test -s build/layout/rembar_core.gds
+
+layout-png: layout
+	klayout -zz -r layout/rembar_core_png.py -rd gds=build/layout/rembar_core.gds \
+	  -rd png=doc/rembar_core_layout.png -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+# The 10 ms battery ramp, longer than a bench may run, at every corner
+.PHONY: ramps-long
+ramps-long:
+	mkdir -p records
+	for corner in typical slow_cold fast_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) ramps_long --corner $$corner --out build/ramps_long/$$corner > records/ramps_long-$$corner.txt 2>&1 || exit 1; \
+	done
+	cat records/ramps_long-*.txt

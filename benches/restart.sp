@@ -11,13 +11,18 @@ rpd pd_drive pd 1k
 
 xdut vbat dvdd 0 pd ready vref rembar
 
+* Gear, as on the unit benches, against trapezoidal ringing. Floating xhigh_po strings (the
+* start-up divider after the hand-over) can carry a transient into a state with the rail above
+* the battery, so every node gets 1 Tohm to ground, as in the ready-state benches.
+.option method=gear rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(ready) v(xdut.vreg)
 
 * pd for 20 us long after ready
-tran 0.25u 800u uic
+tran 0.5u 650u uic
 meas tran first_ready when v(ready)=0.8 rise=1
 let vref = v(vref)
 let ready = v(ready)
@@ -35,7 +40,7 @@ set early_release = $&released
 alterparam pd_start = $early_start
 alterparam pd_width = 2u
 reset
-tran 0.25u $early_stop uic
+tran 0.5u $early_stop uic
 let vref = v(vref)
 let ready = v(ready)
 let vreg = v(xdut.vreg)

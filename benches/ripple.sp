@@ -1,4 +1,4 @@
-* REMBAR 10 kHz battery ripple of 50 mV in the ready state
+* REMBAR 10 kHz battery ripple of 50 mV in the ready state, at both load ends
 
 .include ../netlist/rembar.spice
 .include common/supplies.inc
@@ -16,11 +16,15 @@ set wr_singlescale
 set wr_vecnames
 option reltol=1e-6 vntol=1e-9
 save v(vref) v(ready) v(vbat_ripple) v(vbat)
-tran 0.1u 1000u uic
-let vref = v(vref)
-let ready = v(ready)
-let battery = v(vbat_ripple)
-wrdata ripple.dat vref ready battery
+foreach current 0 1u
+  alterparam iload = $current
+  reset
+  tran 0.1u 1000u uic
+  let vref = v(vref)
+  let ready = v(ready)
+  let battery = v(vbat_ripple)
+  wrdata ripple-{$current}.dat vref ready battery
+end
 .endc
 
 .end

@@ -9,17 +9,23 @@ vpd_source pd_drive 0 0
 rpd pd_drive pd 1k
 xdut vbat dvdd 0 pd ready vref rembar
 
+* Gear, as on the unit benches, against trapezoidal ringing. Floating xhigh_po strings (the
+* start-up divider after the hand-over) can carry a transient into a state with the rail above
+* the battery, so every node gets 1 Tohm to ground, as in the ready-state benches.
+.option method=gear rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(ready) v(xdut.vreg) v(xdut.xopen.xstart.divider_top) v(xdut.xopen.xstart.divider_tap) i(vbat_source) i(vdvdd_source)
-tran 0.25u 800u uic
+save v(vref) v(ready) v(xdut.vreg) v(xdut.xopen.xstart.divider_top) v(xdut.xopen.xstart.divider_tap) v(xdut.xopen.start_hv) v(vbat) i(vbat_source) i(vdvdd_source)
+tran 0.5u 800u uic
 let vref = v(vref)
 let ready = v(ready)
 let vreg = v(xdut.vreg)
 let divider = v(xdut.xopen.xstart.divider_top) - v(xdut.xopen.xstart.divider_tap)
 let isupply = -i(vbat_source) - i(vdvdd_source)
-wrdata startup.dat vref ready vreg divider isupply
+let handover = v(xdut.xopen.start_hv) / (v(vbat) + 0.1)
+wrdata startup.dat vref ready vreg divider isupply handover
 .endc
 
 .end

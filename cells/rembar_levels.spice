@@ -1,5 +1,5 @@
-* REMBAR level shifters: pd to pd_hv, ready_lv to start_hv and ready
-.subckt rembar_levels vbat vreg dvdd vss pd ready_lv ib_levels pd_hv start_hv ready
+* REMBAR level shifters: pd to pd_hv, handover to start_hv, ready_lv to ready
+.subckt rembar_levels vbat vreg dvdd vss pd handover ready_lv ib_levels pd_hv start_hv ready
 
 * pd to pd_hv
 * A static latch, so it draws no current in either state and needs no bias. It must power up
@@ -19,11 +19,11 @@ xmhaltn halt pd_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16
 xmpdhvp pd_hv run vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmpdhvn pd_hv run vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* ready_lv to start_hv
-* ib_levels pulls its own input node to vbat, so start_hv is high whenever ready_lv is low or
+* handover to start_hv
+* ib_levels pulls its own input node to vbat, so start_hv is high whenever handover is low or
 * vreg is absent. run holds that node high through power-down, when ib_levels is off.
 * long, it only has to sink 75 nA with 1.5 V on the gate
-xmstartsink ib_levels ready_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmstartsink ib_levels handover vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * minimum size, holds a gate node
 xmstartpd ib_levels run vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * minimum-size logic

@@ -1,4 +1,4 @@
-* Pre-regulator: folded-cascode error amplifier with steered input pairs and a PMOS pass device
+* Pre-regulator: folded-cascode error amplifier with steered input pairs, bounded drive and a mirrored PMOS pass device
 .subckt rembar_prereg vbat vss vdiv vref start_hv pd_hv ib_prereg vreg_drive vreg gate
 
 * control inverters
@@ -17,6 +17,11 @@ xmbiasoffp bias_p pd_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 
 xmcascn vcasc ib_prereg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmcascp vcasc vcasc vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
+* output cascode bias, 90 nA into two stacked 1/48 diodes
+xmcascnp vcascn bias_p vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmcascnd1 vcascn vcascn cascn_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xmcascnd2 cascn_mid vcascn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
 * steering threshold
 * 45 nA PTAT into 10 Mohm gives 0.45 V, low enough for the steering pair's headroom at 2.1 V
 xmthrp vthr bias_p vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -33,8 +38,8 @@ xmramppd ramp pd_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.
 xcramp ramp vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * steering pair
-xmsteer steer_tail bias_p vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* 2.2 Mohm degeneration widens the fade to about 0.2 V of ramp
+xmsteer steer_tail bias_p vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* 50 nA tail; 2.2 Mohm degeneration widens the fade to about 0.1 V of ramp
 xrsteerdiv steer_tail steer_div vss sky130_fd_pr__res_xhigh_po w=0.35 l=298
 xrsteerref steer_tail steer_ref vss sky130_fd_pr__res_xhigh_po w=0.35 l=298
 xmsteerdiv tail_div_g ramp steer_div steer_div sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
@@ -48,42 +53,91 @@ xrvref vref vref_filt vss sky130_fd_pr__res_xhigh_po w=0.35 l=1356
 xcvref vref_filt vss sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 
 * input pairs
-* 90 nA tail keeps the input gm well under the cascode gm, which the current buffer needs.
-* Weak inversion leaves 0.15 V across the tails with 1.04 V in at slow_cold.
+* The 45 nA tail keeps the input gm a tenth of the mirror diode's, whose pole with Cc must sit
+* well above the crossover. Weak inversion leaves 0.15 V across the tails with 1.04 V in at slow_cold.
 xmtaildiv com_div tail_div_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmindiv fold_out vdiv com_div vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xmfbdiv fold_diode fb com_div vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xmindiv fold_diode vdiv com_div vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xmfbdiv fold_out fb com_div vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xmtailref com_ref tail_ref_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xminref fold_out vref_filt com_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xmfbref fold_diode fb com_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xminref fold_diode vref_filt com_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xmfbref fold_out fb com_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * folded cascode
-* The output side's source is 2.5% larger, so the pass device stays off while both pairs are starved.
-xmfoldout fold_out bias_p vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=8.2 l=8 as=2.38 ad=2.38 ps=16.98 pd=16.98
-xmfolddiode fold_diode bias_p vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xmcascout gate vcasc fold_out vbat sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* The mirror side's source is 2.5% larger, so the drive stays off while both pairs are starved.
+xmfoldout fold_out bias_p vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xmfolddiode fold_diode bias_p vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=16.4 l=8 as=4.76 ad=4.76 ps=33.38 pd=33.38
+xmcascout amp_out vcasc fold_out vbat sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xmcascdiode mirror vcasc fold_diode vbat sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xmncascout amp_out vcascn sink_out vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xmloaddiode mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmloadout gate mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmloadout sink_out mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * compensation
-* Cc from the pass drain into the cascode source splits the poles without letting the gate follow the rail.
-* It sits on vreg_drive so the local loop stays closed when vreg_drive and vreg are opened.
-xccomp vreg_drive fold_out sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
-* gate to battery cap holds the pass device as a current source above the loop bandwidth
-xcgate gate vbat sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
+* Cc from the pass drain into the mirror's diode splits the poles. The diode is referred to ground,
+* so a battery step moves no charge through Cc, where a PMOS cascode's source would carry Cc times
+* the step into amp_out. Cc sits on vreg_drive so the local loop stays closed when vreg_drive and
+* vreg are opened.
+xccomp vreg_drive mirror sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcamp amp_out vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
 
-* pass device and rail
-* moderate inversion at 7 uA, saturated with 0.35 V dropout
-xmpass vreg_drive gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* bounded drive
+* amp_out is referred to ground, so a battery step leaves the drive current alone. The limiter
+* saturates at 1.5 uA, which caps the pass device at 20 times that.
+xmdrive gate amp_out drive_lim vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmlim1 drive_lim ib_prereg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmlim2 drive_lim ib_prereg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmlim3 drive_lim ib_prereg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmlim4 drive_lim ib_prereg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmlim5 drive_lim ib_prereg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmlim6 drive_lim ib_prereg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* pass mirror
+* The gate sits one diode drop under the battery and follows it at low impedance.
+xmreplica gate gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmpass1 vreg_drive gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmpass2 vreg_drive gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmpass3 vreg_drive gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmpass4 vreg_drive gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmpass5 vreg_drive gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmpass6 vreg_drive gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmpass7 vreg_drive gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmpass8 vreg_drive gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmpass9 vreg_drive gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmpass10 vreg_drive gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmpass11 vreg_drive gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmpass12 vreg_drive gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmpass13 vreg_drive gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmpass14 vreg_drive gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmpass15 vreg_drive gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmpass16 vreg_drive gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmpass17 vreg_drive gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmpass18 vreg_drive gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmpass19 vreg_drive gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmpass20 vreg_drive gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xcrail vreg_drive vss sky130_fd_pr__cap_mim_m3_1 w=83.5 l=83.5
+* about 20 pF of thin-oxide gate under the rail, which stays below 1.95 V
+xcmos1 vss vreg_drive vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xcmos2 vss vreg_drive vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xcmos3 vss vreg_drive vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xcmos4 vss vreg_drive vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xcmos5 vss vreg_drive vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xcmos6 vss vreg_drive vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xcmos7 vss vreg_drive vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xcmos8 vss vreg_drive vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xcmos9 vss vreg_drive vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xcmos10 vss vreg_drive vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xcmos11 vss vreg_drive vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xcmos12 vss vreg_drive vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * feedback divider, 1.458 and 2 uA
 xrfbtop vreg fb vss sky130_fd_pr__res_xhigh_po w=1.41 l=186
 xrfbbot fb vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=406
 
 * power-down
+* amp_out is cleared as well, because C_amp would otherwise hold the last drive through power-down
+* and hand it to the pass device at the release, ahead of the soft start.
 xmgateoff gate pd_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmampoff amp_out pd_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmraildis vreg_drive pd_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 .ends rembar_prereg

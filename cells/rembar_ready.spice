@@ -1,5 +1,5 @@
-* REMBAR ready detector: Vref threshold with hysteresis, kick, starved delay, Schmitt output
-.subckt rembar_ready vreg vss vref ib_ready pd_hv kick ready_lv
+* REMBAR ready detector: Vref threshold, kick and delay to the hand-over, regulation sense to ready
+.subckt rembar_ready vreg vss vbat vref ib_ready pd_hv pass_gate kick handover ready_lv discharge
 
 * threshold reference
 * ib_ready flows through the resistor into the diode, so the threshold is Vgs plus a PTAT drop.
@@ -48,7 +48,7 @@ xmkick kicksrc nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 as=0.58 ad=0.5
 * one finger, 20 nA into the mirror
 xmdlysink dlyref nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * minimum size switch
-xmdlysw dlyg above dlyref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmdlysw dlyg arm dlyref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * 2:1 mirror, 10 nA into the capacitor
 xmdlydiode dlyg dlyg vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=4 nf=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmdlysrc dly dlyg vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -57,7 +57,7 @@ xmdlysrc dly dlyg vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2
 * 90 um2 for 40 us with 10 nA up to the Schmitt threshold near vreg minus 0.9 V
 xcdly vss dly vss vss sky130_fd_pr__nfet_01v8 w=12 l=7.5 as=3.48 ad=3.48 ps=24.58 pd=24.58
 * minimum size, discharges 0.5 pF in well under 1 us
-xmdlyrst dly above_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmdlyrst dly arm_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmdlypd dly pd_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * Schmitt trigger
@@ -71,7 +71,142 @@ xmschn sch dly schs vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.
 * one finger, 20 nA
 xmschsink schs nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* output, minimum-size logic
-xmoutp ready_lv sch vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xmoutn ready_lv sch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* hand-over output, minimum-size logic
+xmoutp handover sch vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xmoutn handover sch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmhandnp handover_n handover vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xmhandnn handover_n handover vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* rail divider, 29 units of 1.6 Mohm, 40 nA
+* rail_good sits 21 units up, so the rail reads good above 1.381 Vref, 5% under its set point.
+* rail_lost sits 16 units up against the lowered threshold near 0.8 V, about 1.45 V of rail.
+xrrail1 vreg rail_a vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
+xrrail2 rail_a rail_b vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
+xrrail3 rail_b rail_c vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
+xrrail4 rail_c rail_d vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
+xrrail5 rail_d rail_e vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
+xrrail6 rail_e rail_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
+xrrail7 rail_f rail_g vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
+xrrail8 rail_g rail_good vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
+xrrail9 rail_good rail_h vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
+xrrail10 rail_h rail_i vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
+xrrail11 rail_i rail_j vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
+xrrail12 rail_j rail_k vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
+xrrail13 rail_k rail_lost vss sky130_fd_pr__res_xhigh_po w=0.35 l=217
+* the lower 16 units as one length
+xrrail14 rail_lost vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=3472
+
+* battery divider, 13/20 of the battery from 2.2 Mohm units, 75 nA at 3.3 V
+* The battery reads low under Vref / 0.65, 1.9 V.
+xmbatsw battery_feed pd_hv vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrbattop battery_feed battery_tap vss sky130_fd_pr__res_xhigh_po w=0.35 l=2100
+xrbatbot battery_tap vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=3900
+
+* rail good: rail_good above vref
+xmgdtail gd_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmgdref gd_load vref gd_tail vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmgdtap gd_out rail_good gd_tail vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmgdload gd_load gd_load vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmgdloadout gd_out gd_load vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmgdgain rail_in_band gd_out vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmgdsink rail_in_band nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* rail present: rail_lost above the threshold reference
+xmrltail rl_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmrlref rl_load ib_ready rl_tail vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmrltap rl_out rail_lost rl_tail vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmrlload rl_load rl_load vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmrlloadout rl_out rl_load vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmrlgain rail_ok rl_out vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmrlsink rail_ok nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* battery low: vref above battery_tap
+* The tap reaches 2.3 V at 3.6 V, so the pair is of 5 V devices. The tail node stays
+* under 1.6 V, which the 1.8 V sink takes. A low battery is the rising edge, which the gain
+* device drives, and it clears ready directly, without the deglitch.
+xmbttail1 bt_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmbttail2 bt_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmbttap bt_load battery_tap bt_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmbtref bt_out vref bt_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmbtload bt_load bt_load vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmbtloadout bt_out bt_load vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmbtgain battery_low bt_out vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmbtsink battery_low nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmbtinvp battery_ok battery_low vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xmbtinvn battery_ok battery_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* dropout of the pass device
+* Six L=1 fingers in series copy the pass mirror's W=3 L=1 diode at about a tenth, 40 nA at
+* 0.4 uA in the diode at every corner, as they share its short-channel threshold. Past four
+* sink fingers the copy lifts dropout through the cascode, whose gate on vreg keeps the node in
+* the vreg domain. The sinks follow the master bias, 62 nA at slow_cold and 100 nA at typical,
+* against a copy of the drive's bound of 90 and 107 nA. At fast_hot they carry 150 nA and the
+* sense never trips, which leaves the rail band alone to judge regulation there.
+xmrep1 replica_a pass_gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmrep2 replica_b pass_gate replica_a vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmrep3 replica_c pass_gate replica_b vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmrep4 replica_d pass_gate replica_c vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmrep5 replica_e pass_gate replica_d vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmrep6 replica_drain pass_gate replica_e vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmrepcasc replica_drain vreg dropout vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xmrepsink1 dropout nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmrepsink2 dropout nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmrepsink3 dropout nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmrepsink4 dropout nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* arming: the delay runs only with vref above threshold, the rail present and the battery in range
+xmoknap1 ok_n rail_ok vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmoknap2 ok_n battery_ok vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmoknan1 ok_n rail_ok ok_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmoknan2 ok_mid battery_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmokp ok ok_n vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xmokn ok ok_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmarmnap1 arm_n above vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmarmnap2 arm_n ok vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmarmnan1 arm_n above arm_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmarmnan2 arm_mid ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmarmp arm arm_n vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xmarmn arm arm_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* soft-start reset
+* A rail or battery lost under the hand-over discharges vdiv until the hand-over falls,
+* which takes well under 1 us.
+xmdisp1 discharge handover_n dis_mid vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xmdisp2 dis_mid ok vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xmdisn1 discharge handover_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmdisn2 discharge ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* regulated: rail in band, pass device out of dropout, after the hand-over
+xmregnap1 regulated_n rail_in_band vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmregnap2 regulated_n dropout_n vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmregnap3 regulated_n handover vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmregnan1 regulated_n rail_in_band reg_mid1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmregnan2 reg_mid1 dropout_n reg_mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmregnan3 reg_mid2 handover vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* dropout reads low below about 0.4 V, so the inverter's pull-up is the weak side
+xmdropnp dropout_n dropout vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmdropnn dropout_n dropout vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* deglitch
+* held is charged within about 1 us while regulated, through a weak switch so that the rail
+* feels no step, and a starved stack of four fingers drains it over about 25 us once
+* regulation is lost. It is cleared at once without the hand-over.
+xmheldup held regulated_n vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmheldsink1 held nbias held_a vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmheldsink2 held_a nbias held_b vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmheldsink3 held_b nbias held_c vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmheldsink4 held_c nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmheldclr held handover_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcheld vss held vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+
+* ready output
+* The first inverter is long, which limits its crowbar current while held falls slowly.
+xmheldnp held_n held vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmheldnn held_n held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmrdyp1 ready_lv held_n rdy_mid1 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xmrdyp2 rdy_mid1 handover_n rdy_mid2 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xmrdyp3 rdy_mid2 battery_low vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xmrdyn1 ready_lv held_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmrdyn2 ready_lv handover_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmrdyn3 ready_lv battery_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 .ends rembar_ready

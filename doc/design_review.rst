@@ -82,3 +82,33 @@ The plan of REMBAR was read by reviewers who had no part in it, working concrete
      - Risks core_phase_margin and psrr_10m.
      - The loop bench runs 0 and 1 uA for each listed load capacitance, and the psrr bench runs 1 and 10 pF at 0 and 1 uA. Every case's figure is printed under the row's name, so each one is judged.
      - loop and psrr at every corner.
+
+Review of the first circuit
+---------------------------
+
+The first circuit met every locked row on the schematic. It was then run through cases that its own benches did not cover, which gave DR-12 to DR-17, and a second reading of the revised plan gave DR-18 to DR-22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - DR-14
+     - ngspice drops the body's temperature coefficient of res_xhigh_po. With the kit's coefficients on a linear copy of the resistor, the box TC was 45, 44 and 52 ppm/C at typical, slow_cold and fast_hot, and the load regulation at slow_cold 3.2 mV.
+     - A binding row fails in silicon while CI passes.
+     - benches/common/res_xhigh_po_linear.spice keeps the kit's head and body values, mismatch and p2ps capacitors with the coefficients on a plain R model, and scripts/restored.tcl puts it in place of every kit xhigh_po of the simulated netlist. The core's pull-up went from 36 to 44 fingers for the slow_cold bias of real resistors. doc/failures/core-resistor-coefficient.md.
+     - Own rows tc_restored (60 ppm/C) and load_regulation_restored (3 mV) at every corner beside the locked tc and load_regulation; the noise bench prints vn_restored_uvrms beside vn_uvrms; resunit compares the copy with the model card.
+   * - DR-17
+     - Under signoff's settings the 36-finger pull-up written with nf carried 2.8 uA at slow_cold, against 4.2 uA in plain ngspice, and the layout extracts separate fingers.
+     - Figures shift at extraction.
+     - Every core device whose current matters is written as its separate fingers. The unit bench fingers mirrors one finger's share into the nf form and into separate fingers at each corner; under signoff's settings the two forms agree within 1.5%, so the difference was the simulator's mode, and the core is now written the way it is drawn.
+     - fingers at the three corners (``signoff sim signoff/rembar.toml fingers``); the extracted core in every bench of the IP.
+   * - DR-21
+     - The two resistor models' best K lie about 0.2 apart, so moving K a whole unit of R1 only trades the locked tc row against tc_restored.
+     - Risks tc.
+     - R3 is ten units and R1 and R2 103 units of half the former length (w 1.41, l 7.25), so K = 10.3 in steps of 0.1 and the branch currents are unchanged. On the schematic this gave 30.9, 35.9 and 19.3 ppm/C on the kit's model and 33.7, 31.5 and 44.7 ppm/C on the copy (typical, slow_cold, fast_hot). The fast_hot figure on the copy is set by the term Vt ln(R(27 C)/R(T)) that the resistors' coefficient adds to VEB1, which is convex and cannot be taken out by K.
+     - Rows tc and tc_restored at every corner.

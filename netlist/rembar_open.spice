@@ -6,8 +6,9 @@ xbias   vbat vss pd_hv ib_prereg ib_core ib_ready ib_startref ib_levels rembar_b
 xstart  vbat vss start_hv pd_hv ib_startref vdiv rembar_startref
 xpre    vbat vss vdiv vref start_hv pd_hv ib_prereg vreg_drive vreg pass_gate rembar_prereg
 xcore   vreg vss ib_core kick vref_drive vref rembar_core
-xready  vreg vss vref ib_ready pd_hv kick ready_lv rembar_ready
-xlevels vbat vreg dvdd vss pd ready_lv ib_levels pd_hv start_hv ready rembar_levels
+xsoft   vbat vss start_hv vref discharge vdiv rembar_softstart
+xready  vreg vss vbat vref ib_ready pd_hv pass_gate kick handover ready_lv discharge rembar_ready
+xlevels vbat vreg dvdd vss pd handover ready_lv ib_levels pd_hv start_hv ready rembar_levels
 
 * Estimated wire loads
 * Supplies and the two loop nets run across the whole block, so they get the
@@ -31,5 +32,7 @@ cw_ib_start   ib_startref vss 5f
 cw_ib_levels  ib_levels  vss 5f
 cw_kick       kick       vss 5f
 cw_ready_lv   ready_lv   vss 5f
+cw_handover   handover   vss 5f
+cw_discharge  discharge  vss 5f
 
 .ends rembar_open

@@ -1,12 +1,15 @@
 # Battery-domain nets may reach 5 V devices only
 #
 # Usage: tclsh scripts/check_domains.tcl TOP NETLIST...
-# Exits 1 when a 1.8 V MOS has a terminal on vbat, start_hv, pd_hv or vdiv of TOP.
+# Exits 1 when a 1.8 V MOS has a terminal on a battery-domain net: vbat, start_hv, pd_hv,
+# vdiv or pass_gate of TOP, or a net of that name list's second half inside any leaf.
 
 source [file join [file dirname [info script]] netlist.tcl]
 
 namespace eval domains {
     variable battery_nets {vbat start_hv pd_hv vdiv pass_gate}
+    # inner nets of the leaves that swing with the battery
+    variable battery_inner {battery_feed battery_tap replica_drain park}
     variable low_voltage {^sky130_fd_pr__[np]fet_01v8}
     variable any_mos {^sky130_fd_pr__[np]fet_}
 }
@@ -21,6 +24,7 @@ proc domains::check {top paths} {
 
 proc domains::visit {element path nodes} {
     variable battery_nets
+    variable battery_inner
     variable low_voltage
     variable any_mos
     variable faults
@@ -37,7 +41,8 @@ proc domains::visit {element path nodes} {
         error "$path ($model) has [llength $nodes] terminals, not d g s b"
     }
     foreach terminal {drain gate source body} node $nodes {
-        if {$node in $battery_nets} {
+        set local [lindex [split $node .] end]
+        if {$node in $battery_nets || ($local ne $node && $local in $battery_inner)} {
             lappend faults "$path ($model) has its $terminal on $node"
         }
     }

@@ -62,10 +62,11 @@ proc figures::startup {folder} {
         measure::figure $name [dict get $found $name]
     }
 
-    lassign [columns $table time divider isupply] time divider isupply
+    # The divider is cut at the hand-over, which can come well before ready.
+    lassign [columns $table time divider isupply handover] time divider isupply handover
     set end [lindex $time end]
-    set rise [dict get $found rise]
-    set before [expr {abs([measure::average $time $divider [expr {$rise - 10e-6}] $rise])}]
+    set cut [measure::first_cross $time $handover 0.5 fall]
+    set before [expr {abs([measure::average $time $divider [expr {$cut - 10e-6}] $cut])}]
     set after [expr {abs([measure::average $time $divider [expr {$end - $figures::window}] $end])}]
     if {$before <= 0} {
         error "the divider carries no current before ready"

@@ -15,10 +15,15 @@ namespace eval restored {
 }
 
 # The netlist's text with each kit xhigh_po instance on the linear copy, and
-# the number of instances replaced
+# the number of instances replaced. An extracted layout names the kit's
+# fixed-width subcircuits (sky130_fd_pr__res_xhigh_po_1p41 l=...), which take
+# the copy with their width written out.
 proc restored::substitute {text} {
-    set count [regsub -all -nocase {(\s)sky130_fd_pr__res_xhigh_po(?=\s|$)} $text {\1rembar_res_xhigh_po_linear} replaced]
-    return [list $replaced $count]
+    set count [regsub -all -nocase {(\s)sky130_fd_pr__res_xhigh_po(?=\s|$)} $text {\1rembar_res_xhigh_po_linear} text]
+    foreach {suffix width} {0p35 0.35 0p69 0.69 1p41 1.41 2p85 2.85 5p73 5.73} {
+        incr count [regsub -all -nocase "(\\s)sky130_fd_pr__res_xhigh_po_$suffix\\y" $text "\\1rembar_res_xhigh_po_linear w=$width" text]
+    }
+    return [list $text $count]
 }
 
 proc restored::netlist {source folder} {

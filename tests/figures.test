@@ -79,7 +79,10 @@ test noise.figure {figure_of [run_figures noise noise_good] vn_uvrms} 31.62 0.01
 test pd.current {figure_of [run_figures pd pd_good] ipd_na} 50.0 1e-6
 test pd.ready_high {lindex [run tclsh $figures_script pd [file join $cases pd_ready_high]] 0} 1
 test mismatch.vref {figure_of [run_figures mismatch mismatch_good] vref_mv} 1203.4 1e-6
-test ripple.psrr {figure_of [run_figures ripple ripple_good] psrr_10k_db} -80.0 0.05
+test ripple.psrr {
+    lmap line [regexp -all -inline -line {^psrr_10k_db = \S+$} [run_figures ripple ripple_good]] {format %.2f [lindex $line 2]}
+} {-80.00 -73.98}
+test ripple.one_load {lindex [run tclsh $figures_script ripple [file join $cases ripple_one_load]] 0} 1
 test startrail.window {
     set found [run_figures startrail startrail_good]
     list [figure_of $found vreg_min_v] [figure_of $found vreg_max_v]

@@ -15,12 +15,15 @@ file delete -force $restored_out
 set restored_cells [$restored_check eval [list restored::netlist [file join $cases restored cells.spice] $restored_out]]
 set restored_body [restored_text $restored_cells]
 
-# Three instances of the kit's resistor, in either case, and nothing else
-test restored.count {regexp -line {^\* (\d+) res_xhigh_po} $restored_body -> found; set found} 3
+# Five instances of the kit's resistor, in either case or as an extracted
+# fixed-width subcircuit, and nothing else
+test restored.count {regexp -line {^\* (\d+) res_xhigh_po} $restored_body -> found; set found} 5
 test restored.lower {regexp -line {^xr1 top mid vss rembar_res_xhigh_po_linear w=1.41 l=14.5$} $restored_body} 1
 test restored.upper {regexp -line {^XR2 mid bottom vss rembar_res_xhigh_po_linear w=1.41 l=14.5$} $restored_body} 1
 test restored.line_end {regexp -line {^xr4 top vss vss rembar_res_xhigh_po_linear$} $restored_body} 1
-test restored.other_bin {regexp -line {^xr3 .* sky130_fd_pr__res_xhigh_po_0p35 l=10$} $restored_body} 1
+test restored.other_model {regexp -line {^xr3 .* sky130_fd_pr__res_high_po_0p35 l=10$} $restored_body} 1
+test restored.fixed_width {regexp -line {^XR0 a m vss rembar_res_xhigh_po_linear w=1.41 l=7.25$} $restored_body} 1
+test restored.narrow_width {regexp -line {^XR1 m b vss rembar_res_xhigh_po_linear w=0.35 l=10 mult=1$} $restored_body} 1
 test restored.longer_name {regexp -line {^xrx .* my_sky130_fd_pr__res_xhigh_po w=1 l=2$} $restored_body} 1
 test restored.includes_copy {regexp -line {^\.include ".*res_xhigh_po_linear\.spice"$} $restored_body} 1
 

@@ -2,7 +2,8 @@ REMBAR level shifter unit bench: levels and static currents with pd, ready_lv, v
 
 .option method=gear
 
-xdut vbat_pin vreg_pin dvdd_pin 0 pd ready_lv ib_levels pd_hv start_hv ready rembar_levels
+* the hand-over and ready_lv move together here
+xdut vbat_pin vreg_pin dvdd_pin 0 pd ready_lv ready_lv ib_levels pd_hv start_hv ready rembar_levels
 
 * supplies, each through 1 kohm and an ammeter at the pin
 vbatsrc bsrc 0 pwl(0 0 10u {vdd})

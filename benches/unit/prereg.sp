@@ -61,14 +61,14 @@ rload_loop rail_loop 0 365k
 * The xhigh_po voltage coefficient turns negative near 7 V/um, which gives false operating points with
 * the divider at a kilovolt. The shunt conductance and source stepping keep the solver away from them.
 * Gear integration, because trapezoidal ringing after the start_hv edge shows up as microamps of supply current.
-.nodeset v(rail_loop)=1.75 v(drive_loop)=1.75 v(xloop.fb)=1.2 v(xloop.gate)={vdd-1}
+.nodeset v(rail_loop)=1.75 v(drive_loop)=1.75 v(xloop.fb)=1.2 v(xloop.amp_out)=0.85
 .option rshunt=1e11 gminsteps=0 method=gear
 
 .control
 save v(vreg) v(vdiv) v(vreg_move) i(vmeas) i(vload) v(xprereg.fb)
 save v(rail_loop) v(drive_loop) v(bat_loop) i(vinj) v(xloop.fb)
 save @m.xprereg.xmtailref.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xprereg.xmtaildiv.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xprereg.xmpass.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xprereg.xmpass1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xprereg.xmreplica.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 0.2u 380u
 
 meas tran vreg_peak_v max v(vreg) from=0 to=380u
@@ -82,7 +82,8 @@ let t_rail_us = t_rail*1e6 - 72
 print t_rail_us
 
 * block current after ready, less the pass current that feeds the divider and the load
-let ipass = @m.xprereg.xmpass.msky130_fd_pr__pfet_g5v0d10v5[id]
+* The pass device is 20 equal fingers.
+let ipass = 20 * @m.xprereg.xmpass1.msky130_fd_pr__pfet_g5v0d10v5[id]
 meas tran ibat_block find i(vmeas) at=378u
 meas tran ipass_ready find ipass at=378u
 meas tran iload find i(vload) at=378u
@@ -91,7 +92,9 @@ let i_block_ua = ibat_block*1e6
 let i_pass_ua = ipass_ready*1e6
 let i_divider_ua = (vreg_ready_v - vfb_ready)/275.0e3*1e6
 let i_amp_ua = i_block_ua - i_pass_ua
-print i_block_ua i_pass_ua i_divider_ua i_amp_ua
+meas tran idiode_ready find @m.xprereg.xmreplica.msky130_fd_pr__pfet_g5v0d10v5[id] at=378u
+let i_diode_ua = idiode_ready*1e6
+print i_block_ua i_pass_ua i_divider_ua i_amp_ua i_diode_ua
 
 * steering, 10 to 90 % of the tail current on the vref pair
 let itail_ref = @m.xprereg.xmtailref.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -141,6 +144,14 @@ foreach vb 0 2.1 3.6
   alter iinj ac = 1
   ac dec 20 10 100meg
   let ti = -i(vinj)/(i(vinj)+1)
+  * rail impedance with both loops closed; its peak near crossover grows well above 1/(2 pi f Crail) if the local loop rings
+  let zrail = abs(v(rail_loop))
+  meas ac zrail_10k find zrail at=1e4
+  meas ac zrail_peak max zrail from=1e4 to=100e6
+  let zrail_peak_kohm = zrail_peak/1e3
+  let zrail_10k_kohm = zrail_10k/1e3
+  echo "zrail_peak_{$tag}_kohm = $&zrail_peak_kohm"
+  echo "zrail_10k_{$tag}_kohm = $&zrail_10k_kohm"
   let tloop = ({$voltplot}.tv*ti - 1)/({$voltplot}.tv + ti + 2)
   let tdb = db(tloop)
   let tph = 180/pi*cph(tloop)

@@ -4,7 +4,13 @@ REMBAR ready detector unit bench: thresholds, kick, delay and current
 .param ib_set={vdd < 2.5 ? 62n : (vdd > 3.45 ? 152n : 98n)}
 .option method=gear
 
-xdut vreg 0 vref ib_in pd_hv kick ready_lv rembar_ready
+xdut vreg 0 vbat vref ib_in pd_hv pass_gate kick handover ready_lv discharge rembar_ready
+
+* battery, and the pass gate on a copy of the pass mirror's diode: 0.4 uA as in regulation,
+* and from 170 to 190 us 1.2 uA, under the drive's bound at every corner
+vbatsrc vbat 0 {vdd}
+xmpassdiode pass_gate pass_gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+ipass pass_gate 0 pwl(0 0.4u 170u 0.4u 170.1u 1.2u 190u 1.2u 190.1u 0.4u)
 
 * rail, bias current and power-down
 vregsrc regsrc 0 pwl(0 0 20u 1.75)
@@ -21,11 +27,13 @@ cref vref 0 5p
 * kick sinks from a core-like node at 0.6 V
 vkick kick 0 0.6
 
-* ready_lv drives a level shifter gate
-xload 0 ready_lv 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* handover and ready_lv drive level shifter gates, discharge the soft-start reset
+xload 0 handover 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xloadready 0 ready_lv 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xloaddis 0 discharge 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 .control
-save vref ready_lv i(vregsrc) i(vkick) xdut.dly
+save vref handover ready_lv discharge xdut.dropout i(vregsrc) i(vkick) xdut.dly
 tran 50n 420u 0 200n
 
 let ikick = -i(vkick)
@@ -34,12 +42,14 @@ let ireg = -i(vregsrc)
 * thresholds and delay
 meas tran t_up when ikick=10n fall=1 from=30u
 meas tran vth_up_v find v(vref) when ikick=10n fall=1 from=30u
-meas tran t_rdy when v(ready_lv)=0.875 rise=1
-meas tran vth_dn_v find v(vref) when v(ready_lv)=0.875 fall=1 from=200u
+meas tran t_rdy when v(handover)=0.875 rise=1
+meas tran t_rdy_pin when v(ready_lv)=0.875 rise=1
+meas tran vth_dn_v find v(vref) when v(handover)=0.875 fall=1 from=200u
 meas tran t_rearm when ikick=10n rise=1 from=200u
-meas tran t_rdy_pd when v(ready_lv)=0.875 rise=1 from=341u
+meas tran t_rdy_pd when v(handover)=0.875 rise=1 from=341u
 let hyst_mv = 1000*(vth_up_v-vth_dn_v)
 let t_delay_us = 1e6*(t_rdy-t_up)
+let t_ready_after_handover_us = 1e6*(t_rdy_pin-t_rdy)
 let t_delay_pd_us = 1e6*(t_rdy_pd-340.1e-6)
 
 * kick, current and levels
@@ -48,8 +58,13 @@ meas tran ikick_off avg ikick from=150u to=195u
 meas tran ireg_ready avg ireg from=150u to=195u
 meas tran ireg_start avg ireg from=22u to=30u
 meas tran ireg_pd avg ireg from=320u to=339u
-meas tran ready_lv_start_max_v max v(ready_lv) from=0 to=70u
+meas tran handover_start_max_v max v(handover) from=0 to=70u
+meas tran handover_high_v avg v(handover) from=150u to=195u
 meas tran ready_lv_high_v avg v(ready_lv) from=150u to=195u
+meas tran discharge_max_v max v(discharge) from=150u to=195u
+meas tran dropout_regulated_v max v(xdut.dropout) from=150u to=169u
+meas tran dropout_bound_v min v(xdut.dropout) from=180u to=190u
+meas tran handover_pd_v max v(handover) from=305u to=340u
 meas tran ready_lv_pd_v max v(ready_lv) from=305u to=340u
 meas tran dly_pd_v max v(xdut.dly) from=305u to=340u
 let ikick_on_na = 1e9*ikick_on
@@ -61,14 +76,20 @@ print vth_up_v
 print vth_dn_v
 print hyst_mv
 print t_delay_us
+print t_ready_after_handover_us
 print t_delay_pd_us
 print ikick_on_na
 print ikick_off_na
 print ireg_ready_na
 print ireg_start_na
 print ireg_pd_na
-print ready_lv_start_max_v
+print handover_start_max_v
+print handover_high_v
 print ready_lv_high_v
+print discharge_max_v
+print dropout_regulated_v
+print dropout_bound_v
+print handover_pd_v
 print ready_lv_pd_v
 print dly_pd_v
 .endc

@@ -22,6 +22,7 @@ proc write_table {path names rows} {
 # Vref settles exponentially from 50 us with a 20 us time constant, ready
 # rises over 1 us centred on 180 us, the rail has a 1.9 V bump at 100 us,
 # the divider falls from 0.5 to 0.002 V at ready and the supply takes 12 uA.
+# The hand-over (start_hv over vbat) falls from 1 to 0 at 179.5 us.
 proc start_up_rows {start {ready_falls 0}} {
     set rows {}
     for {set step 0} {$step <= 400} {incr step} {
@@ -34,12 +35,13 @@ proc start_up_rows {start {ready_falls 0}} {
         }
         set vreg [expr {1.75 + max(0.0, 0.15 * (1 - abs($local - 100e-6) / 5e-6))}]
         set divider [expr {$local < 180e-6 ? 0.5 : ($local > 185e-6 ? 0.002 : 0.5 - 0.498 * ($local - 180e-6) / 5e-6)}]
-        lappend rows [list $time $vref $ready $vreg 1.8 $divider 12e-6 $start]
+        set handover [expr {$local < 179.5e-6 ? 1.0 : 0.0}]
+        lappend rows [list $time $vref $ready $vreg 1.8 $divider 12e-6 $start $handover]
     }
     return $rows
 }
 
-set names {time vref ready vreg dvdd divider isupply release}
+set names {time vref ready vreg dvdd divider isupply release handover}
 write_table [file join $here startup_good startup.dat] $names [start_up_rows 0]
 write_table [file join $here startup_ready_falls startup.dat] $names [start_up_rows 0 1]
 write_table [file join $here startup_no_current startup.dat] [lrange $names 0 5] \
@@ -53,7 +55,7 @@ foreach load {1p 10p} {
     foreach current {0 1u} {
         set high [expr {$load eq "1p" && $current eq "0" ? 0.0316227766 : 0.01}]
         set rows {}
-        foreach f {100 1e3 1e4 1e6 1e7 1e8} vref [list 1e-3 1e-3 2e-3 5e-3 $high $high] {
+        foreach f {10 100 1e3 1e4 1e6 1e7 1e8} vref [list 1e-3 1e-3 1e-3 2e-3 5e-3 $high $high] {
             lappend rows [list $f 0 $vref 0.01 0 1 0]
         }
         write_table [file join $here psrr_good psrr-$load-$current.dat] {frequency vref vref vreg vreg vbat vbat} $rows
@@ -151,15 +153,21 @@ for {set step 0} {$step <= 500} {incr step} {
 }
 write_table [file join $here mismatch_good mismatch.dat] {time vref ready vreg} $rows
 
-# 50 mV of 10 kHz battery ripple from 500 us, 5 uV of it at vref: -80 dB
-set rows {}
+# 50 mV of 10 kHz battery ripple from 500 us, 5 uV of it at vref with no
+# load (-80 dB) and 10 uV with 1 uA (-73.98 dB)
 set pi [expr {acos(-1)}]
-for {set step 0} {$step <= 2000} {incr step} {
-    set time [expr {$step * 5e-7}]
-    set phase [expr {$time < 500e-6 ? 0.0 : sin(2 * $pi * 1e4 * ($time - 500e-6))}]
-    lappend rows [list $time [expr {1.2 + 5e-6 * $phase}] 1.8 [expr {3.3 + 0.05 * $phase}]]
+foreach current {0 1u} out {5e-6 10e-6} {
+    set rows {}
+    for {set step 0} {$step <= 2000} {incr step} {
+        set time [expr {$step * 5e-7}]
+        set phase [expr {$time < 500e-6 ? 0.0 : sin(2 * $pi * 1e4 * ($time - 500e-6))}]
+        lappend rows [list $time [expr {1.2 + $out * $phase}] 1.8 [expr {3.3 + 0.05 * $phase}]]
+    }
+    write_table [file join $here ripple_good ripple-$current.dat] {time vref ready battery} $rows
+    if {$current eq "0"} {
+        write_table [file join $here ripple_one_load ripple-$current.dat] {time vref ready battery} $rows
+    }
 }
-write_table [file join $here ripple_good ripple.dat] {time vref ready battery} $rows
 
 # The rail on the divider: a 2.5 V spike before the window, then 1.6 to 1.8 V
 set rows {}

@@ -1,0 +1,50 @@
+* REMBAR start-up from slow battery ramps with dvdd present
+
+.include ../netlist/rembar.spice
+
+.param cload=10p iload=0 ramp=100u
+
+* Battery ramps from zero at a rate set by ramp; dvdd is up after 10 us
+vbat_source battery 0 pwl(0 0 {ramp} {vdd})
+rbattery battery vbat 10
+vdvdd_source logic 0 pwl(0 0 10u {dvdd})
+rlogic logic dvdd 100
+vpd_source pd_drive 0 0
+rpd pd_drive pd 1k
+
+rload vref 0 {1.2 / max(iload, 1e-12)}
+cvref vref 0 {cload}
+cready ready 0 20f
+
+xdut vbat dvdd 0 pd ready vref rembar
+
+* Gear, as on the unit benches, against trapezoidal ringing. Floating xhigh_po strings (the
+* start-up divider after the hand-over) can carry a transient into a state with the rail above
+* the battery, so every node gets 1 Tohm to ground, as in the ready-state benches.
+.option method=gear rshunt=1e12
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vref) v(ready) v(xdut.vreg) v(battery)
+
+* 100 us
+tran 0.5u 450u uic
+let vref = v(vref)
+let ready = v(ready)
+let vreg = v(xdut.vreg)
+let battery = v(battery)
+wrdata ramps-100u.dat vref ready vreg battery
+
+* 1 ms
+alterparam ramp = 1m
+reset
+tran 1u 1.45m uic
+let vref = v(vref)
+let ready = v(ready)
+let vreg = v(xdut.vreg)
+let battery = v(battery)
+wrdata ramps-1m.dat vref ready vreg battery
+.endc
+
+.end
