@@ -8,7 +8,7 @@ CELLS := $(wildcard cells/rembar_*.spice)
 .PHONY: startup test tests domains leaves signoff clamp crossings startup-mismatch FORCE
 
 # Main job: the whole IP starting from a battery ramp
-startup:
+startup: layout
 	$(SIGNOFF) sim $(CONFIG) startup --corner $(CORNER)
 
 test: tests domains leaves signoff
@@ -39,7 +39,7 @@ leaves:
 # Each block's shortest bench at the crossings of the specification's ranges, kept in records/
 RECORDS := benches/records.toml
 CROSSINGS := cold_full_battery hot_low_battery slow_low_passives fast_high_passives
-CROSSING_BENCHES := bias clamp unit_prereg railstep unit_ready unit_levels
+CROSSING_BENCHES := bias clamp clamp_loop unit_prereg railstep unit_ready unit_levels rearm
 
 CROSSING_RECORDS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),records/crossings-$(bench)-$(corner).txt))
 

@@ -19,9 +19,9 @@ cready ready 0 20f
 
 xdut vbat dvdd 0 pd ready vref rembar
 
-* Gear, as on the unit benches, against trapezoidal ringing. Floating xhigh_po strings (the
-* start-up divider after the hand-over) can carry a transient into a state with the rail above
-* the battery, so every node gets 1 Tohm to ground, as in the ready-state benches.
+* Gear, as on the unit benches, against trapezoidal ringing. The knee string and the clamp
+* output of the start-up reference float after the hand-over, held only by junction leakage,
+* so every node gets 1 Tohm to ground, as in the ready-state benches.
 .option method=gear rshunt=1e12
 
 .control

@@ -14,9 +14,9 @@ vpull pull 0 pwl(0 0 300u 0 300.1u 3.3 310u 3.3 310.1u 0)
 rpull vref pulled 10k
 xmpull pulled pull 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
-* Gear, as on the unit benches, against trapezoidal ringing. Floating xhigh_po strings (the
-* start-up divider after the hand-over) can carry a transient into a state with the rail above
-* the battery, so every node gets 1 Tohm to ground, as in the ready-state benches.
+* Gear, as on the unit benches, against trapezoidal ringing. The knee string and the clamp
+* output of the start-up reference float after the hand-over, held only by junction leakage,
+* so every node gets 1 Tohm to ground, as in the ready-state benches.
 .option method=gear rshunt=1e12
 
 .control

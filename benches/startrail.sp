@@ -15,10 +15,10 @@ rpd pd_hv 0 10k
 
 xbias vbat_start 0 pd_hv ib_prereg ib_core ib_ready ib_startref ib_levels rembar_bias
 xstart vbat_start 0 start_hv pd_hv ib_startref vdiv rembar_startref
-xpre vbat_start 0 vdiv vref start_hv pd_hv ib_prereg vreg vreg pass_gate rembar_prereg
+xpre vbat_start 0 vdiv vref start_hv pd_hv ib_prereg vreg vreg pass_gate drive_bound rembar_prereg
 xcore vreg 0 ib_core kick vref vref rembar_core
 xsoft vbat_start 0 start_hv vref discharge vdiv rembar_softstart
-xready vreg 0 vbat_start vref ib_ready pd_hv pass_gate kick handover ready_lv discharge rembar_ready
+xready vreg 0 vbat_start vref ib_ready pd_hv drive_bound kick handover ready_lv discharge rembar_ready
 
 rload vref 0 {1.2 / max(iload, 1e-12)}
 cvref vref 0 {cload}
@@ -28,9 +28,9 @@ xlevels_bias ib_levels ib_levels 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 as=0.2
 cready_lv ready_lv 0 5f
 chandover handover 0 5f
 
-* Gear, as on the unit benches, against trapezoidal ringing. Floating xhigh_po strings (the
-* start-up divider after the hand-over) can carry a transient into a state with the rail above
-* the battery, so every node gets 1 Tohm to ground, as in the ready-state benches.
+* Gear, as on the unit benches, against trapezoidal ringing. The knee string and the clamp
+* output of the start-up reference float after the hand-over, held only by junction leakage,
+* so every node gets 1 Tohm to ground, as in the ready-state benches.
 .option method=gear rshunt=1e12
 
 .control

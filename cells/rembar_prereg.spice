@@ -1,5 +1,5 @@
 * Pre-regulator: folded-cascode error amplifier with steered input pairs, bounded drive and a mirrored PMOS pass device
-.subckt rembar_prereg vbat vss vdiv vref start_hv pd_hv ib_prereg vreg_drive vreg gate
+.subckt rembar_prereg vbat vss vdiv vref start_hv pd_hv ib_prereg vreg_drive vreg gate drive_bound
 
 * control inverters
 xmpdinvp pd_b pd_hv vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -90,6 +90,18 @@ xmlim3 drive_lim ib_prereg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 as=0.58 
 xmlim4 drive_lim ib_prereg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmlim5 drive_lim ib_prereg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmlim6 drive_lim ib_prereg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* bound flag
+* drive_lim sits within some 20 mV of ground while the limiter is in triode, and rises once the
+* drive reaches its bound. The sense device's gate is held one diode drop up, so it sinks the
+* ready detector's pull-up on drive_bound until drive_lim rises about 0.1 V, and it is off, with
+* the limiter's whole current left to the drive, at the bound itself.
+xmboundsrc bound_ref bias_p vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmboundref bound_ref bound_ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmbound1 drive_bound bound_ref drive_lim vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmbound2 drive_bound bound_ref drive_lim vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmbound3 drive_bound bound_ref drive_lim vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmbound4 drive_bound bound_ref drive_lim vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * pass mirror
 * The gate sits one diode drop under the battery and follows it at low impedance.

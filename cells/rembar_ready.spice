@@ -1,13 +1,16 @@
 * REMBAR ready detector: Vref threshold, kick and delay to the hand-over, regulation sense to ready
-.subckt rembar_ready vreg vss vbat vref ib_ready pd_hv pass_gate kick handover ready_lv discharge
+.subckt rembar_ready vreg vss vbat vref ib_ready pd_hv drive_bound kick handover ready_lv discharge
 
 * threshold reference
 * ib_ready flows through the resistor into the diode, so the threshold is Vgs plus a PTAT drop.
 * The drop tracks the master bias resistor, so it carries no resistor corner.
 * 3.7 Mohm sets 0.37 V of the 0.9 V threshold at 100 nA
 xrth ib_ready nbias vss sky130_fd_pr__res_xhigh_po w=0.35 l=500
-* four 1 um fingers, so one mirror finger copies a quarter
-xmdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* four fingers, so one mirror finger copies a quarter
+xmdiode1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmdiode2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmdiode3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmdiode4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * hysteresis
 * Once vref is above the threshold a fifth of ib_ready is diverted around the resistor,
@@ -39,10 +42,14 @@ xmabovep above_n above vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad
 xmaboven above_n above vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * kick while vref is below the threshold
-* minimum size switch
-xmkicksw kick above_n kicksrc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* The switch sits under the sink, so its gate edge at the threshold reaches only kicksrc.
+* On the core's kick node it stepped the top of a string of short xhigh_po units, which
+* ngspice then solved with the units' far end at kilovolts.
 * two fingers, 50 nA
-xmkick kicksrc nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmkick1 kick nbias kicksrc vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmkick2 kick nbias kicksrc vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* minimum size switch
+xmkicksw kicksrc above_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * delay charge current
 * one finger, 20 nA into the mirror
@@ -50,7 +57,8 @@ xmdlysink dlyref nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 p
 * minimum size switch
 xmdlysw dlyg arm dlyref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * 2:1 mirror, 10 nA into the capacitor
-xmdlydiode dlyg dlyg vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=4 nf=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmdlydiode1 dlyg dlyg vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmdlydiode2 dlyg dlyg vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmdlysrc dly dlyg vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * delay capacitor and its resets
@@ -135,24 +143,14 @@ xmbtsink battery_low nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.
 xmbtinvp battery_ok battery_low vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xmbtinvn battery_ok battery_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* dropout of the pass device
-* Six L=1 fingers in series copy the pass mirror's W=3 L=1 diode at about a tenth, 40 nA at
-* 0.4 uA in the diode at every corner, as they share its short-channel threshold. Past four
-* sink fingers the copy lifts dropout through the cascode, whose gate on vreg keeps the node in
-* the vreg domain. The sinks follow the master bias, 62 nA at slow_cold and 100 nA at typical,
-* against a copy of the drive's bound of 90 and 107 nA. At fast_hot they carry 150 nA and the
-* sense never trips, which leaves the rail band alone to judge regulation there.
-xmrep1 replica_a pass_gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmrep2 replica_b pass_gate replica_a vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmrep3 replica_c pass_gate replica_b vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmrep4 replica_d pass_gate replica_c vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmrep5 replica_e pass_gate replica_d vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmrep6 replica_drain pass_gate replica_e vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmrepcasc replica_drain vreg dropout vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xmrepsink1 dropout nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmrepsink2 dropout nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmrepsink3 dropout nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmrepsink4 dropout nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* drive at its bound
+* One sink finger through a 1:1 PMOS mirror pulls drive_bound up, against the pre-regulator's
+* sense, which holds it low until the pass device's drive reaches its bound.
+xmboundsink bound_mirror nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmbounddiode bound_mirror bound_mirror vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmboundsrc drive_bound bound_mirror vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmfreep drive_free drive_bound vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xmfreen drive_free drive_bound vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * arming: the delay runs only with vref above threshold, the rail present and the battery in range
 xmoknap1 ok_n rail_ok vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -176,16 +174,13 @@ xmdisp2 dis_mid ok vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.2
 xmdisn1 discharge handover_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmdisn2 discharge ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* regulated: rail in band, pass device out of dropout, after the hand-over
+* regulated: rail in band, drive under its bound, after the hand-over
 xmregnap1 regulated_n rail_in_band vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmregnap2 regulated_n dropout_n vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmregnap2 regulated_n drive_free vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmregnap3 regulated_n handover vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmregnan1 regulated_n rail_in_band reg_mid1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmregnan2 reg_mid1 dropout_n reg_mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmregnan2 reg_mid1 drive_free reg_mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmregnan3 reg_mid2 handover vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* dropout reads low below about 0.4 V, so the inverter's pull-up is the weak side
-xmdropnp dropout_n dropout vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmdropnn dropout_n dropout vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * deglitch
 * held is charged within about 1 us while regulated, through a weak switch so that the rail

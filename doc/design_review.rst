@@ -97,6 +97,51 @@ The first circuit met every locked row on the schematic. It was then run through
      - Severity
      - Fix as built
      - Test or run
+   * - DR-12
+     - Ready state at 3.6 V, battery stepped to 2.1 V and back with 1 us edges: the rail fell to 0.95 V and rose to 2.79 to 2.91 V, Vref moved by 240 to 340 mV and ready fell.
+     - Breaks the 1.8 V ratings and the product's main claim.
+     - The pass device is 20 fingers mirrored from one diode-connected finger at the battery, so its gate follows the battery at low impedance. The amplifier drives that diode through an NMOS referred to ground, whose current a six-finger limiter from ib_prereg bounds at 1.5 uA, so the pass device can carry no more than about 30 uA. Cc goes into the NMOS mirror's diode, a node referred to ground, and the rail has 19 pF of thin-oxide MOS capacitance beside its 14 pF MIM. The master bias then held the core's own bias still through the edges (DR-12 continued below). doc/failures/prereg-burst-overshoot.md, prereg-cc-battery-charge.md.
+     - burst bench at every corner (rows burst_rail_low, burst_rail_high, burst_vref, burst_ready).
+   * - DR-12, bias
+     - With the rail bounded, Vref still moved by 56.7 to 77.9 mV in the 1 us step to 2.1 V, because the master bias's pbias lagged the battery and ib_core fell by 70% on the falling edge, a load step inside the core.
+     - Breaks burst_vref and psrr_worst.
+     - rembar_bias puts an NMOS cascode on mn2, so its large drain is off pbias, a W=1 L=1 cascode under every PMOS mirror unit, and PMOS gate capacitance from pbias to the battery. The start-up current goes into the cascode's gate stack, and the sense copy that quenches it has its own cascode. doc/failures/bias-burst-gate-lag.md and the bias notes after it.
+     - burst and psrr at every corner, bias (row bias_startup).
+   * - DR-13
+     - The worst vref/vbat between the two row frequencies was -16.4 dB at 158 kHz at fast_hot, and the rail gained 1.2 dB near 300 to 500 kHz.
+     - Battery noise from 50 kHz to 1 MHz reaches the radio's regulators.
+     - The same fixes as DR-12. The psrr bench prints the worst vref/vbat and the core's worst vref/vreg from 10 Hz to 100 MHz with their frequencies for every load case, and the ripple bench runs both load currents.
+     - Own row psrr_worst (-30 dB) at every corner.
+   * - DR-15
+     - After ready the start-up divider floated, and vdiv decayed to 0.45 V in 20 ms at fast_hot, so a later drop of ready handed the pre-regulator a reference near zero.
+     - A cold start after any drop of ready.
+     - rembar_softstart parks vdiv on Vref through 14 Mohm after the hand-over, with its switches on the vref side so that no xhigh_po end floats. doc/failures/startref-park-floating-resistor.md.
+     - rearm bench (rows rearm_vdiv, rearm_rail_peak, rearm_ready_time).
+   * - DR-16
+     - On a slow battery ramp the detector fired with the battery at 1.4 to 1.7 V and the rail at 1.1 to 1.3 V, and Vref later swung by 10% with ready high.
+     - Ready is false exactly when the SoC trusts it.
+     - The hand-over's delay runs only while Vref is above the threshold, the rail above about 1.45 V and the battery above 1.9 V. Ready follows the hand-over only with the rail above 1.381 Vref and the pass device out of dropout. doc/failures/ready-before-regulation.md.
+     - ramps bench (rows ramps_*), brownout bench.
+   * - DR-18
+     - A rail-good judged before the hand-over chatters on a slow ramp, because the rail moves up by 0.1 to 0.2 V at the hand-over.
+     - False faults for the control logic.
+     - Ready is judged after the hand-over only. A loss of regulation drops ready after about 25 us, and the reference goes back to the start-up path only on a low Vref, a rail under about 1.45 V or a low battery.
+     - ramps_ready_edges, brownout_ready_edges (exactly one rising edge), burst_ready.
+   * - DR-19
+     - A rail shunt would have to go from off at 1.935 V to fully on at 1.95 V.
+     - Breaks device ratings or the start-up window.
+     - No shunt. The drive bound of DR-12 keeps the rail under 1.95 V in every burst, and the own row startrail_clamp_room holds the start-up rail to 1.85 V.
+     - burst_rail_high, brownout_rail_peak, startrail_clamp_room.
+   * - DR-20
+     - A brown-out with vdiv held charged asks for 1.75 V at once when the battery returns.
+     - Rail overshoot after a brown-out.
+     - A low battery, a rail under about 1.45 V or a low Vref while the hand-over is active sends a discharge pulse that empties vdiv, which then recharges through its 20 us filter.
+     - brownout bench at 20 us and 1 ms (rows brownout_*), rearm.
+   * - DR-22
+     - Benches that cannot see what their rows claim: the ripple bench cannot pick another bench's worst load, the ready-state loop bench cannot see a clamp that is off, and the tc bench probes a node that an extracted core has only if labelled.
+     - Rows that pass without judging.
+     - ripple runs both load currents; clamp_loop breaks the start-up reference's clamp at its pair gate and holds it active at 2.1 and 3.6 V; the layout labels stage1, ea, e2, fold, tail and pbias. The model's own figures come with the model.
+     - ripple, clamp_loop (row clamp_phase_margin), tc on the extracted core.
    * - DR-14
      - ngspice drops the body's temperature coefficient of res_xhigh_po. With the kit's coefficients on a linear copy of the resistor, the box TC was 45, 44 and 52 ppm/C at typical, slow_cold and fast_hot, and the load regulation at slow_cold 3.2 mV.
      - A binding row fails in silicon while CI passes.

@@ -4,10 +4,10 @@
 
 xbias   vbat vss pd_hv ib_prereg ib_core ib_ready ib_startref ib_levels rembar_bias
 xstart  vbat vss start_hv pd_hv ib_startref vdiv rembar_startref
-xpre    vbat vss vdiv vref start_hv pd_hv ib_prereg vreg_drive vreg pass_gate rembar_prereg
+xpre    vbat vss vdiv vref start_hv pd_hv ib_prereg vreg_drive vreg pass_gate drive_bound rembar_prereg
 xcore   vreg vss ib_core kick vref_drive vref rembar_core
 xsoft   vbat vss start_hv vref discharge vdiv rembar_softstart
-xready  vreg vss vbat vref ib_ready pd_hv pass_gate kick handover ready_lv discharge rembar_ready
+xready  vreg vss vbat vref ib_ready pd_hv drive_bound kick handover ready_lv discharge rembar_ready
 xlevels vbat vreg dvdd vss pd handover ready_lv ib_levels pd_hv start_hv ready rembar_levels
 
 * Estimated wire loads
@@ -25,6 +25,7 @@ cw_pd_hv      pd_hv      vss 15f
 cw_start_hv   start_hv   vss 10f
 cw_vdiv       vdiv       vss 5f
 cw_pass_gate  pass_gate  vss 5f
+cw_drive_bound drive_bound vss 5f
 cw_ib_prereg  ib_prereg  vss 5f
 cw_ib_core    ib_core    vss 10f
 cw_ib_ready   ib_ready   vss 5f

@@ -9,7 +9,7 @@ source [file join [file dirname [info script]] netlist.tcl]
 namespace eval domains {
     variable battery_nets {vbat start_hv pd_hv vdiv pass_gate}
     # inner nets of the leaves that swing with the battery
-    variable battery_inner {battery_feed battery_tap replica_drain park}
+    variable battery_inner {battery_feed battery_tap park bound_ref}
     variable low_voltage {^sky130_fd_pr__[np]fet_01v8}
     variable any_mos {^sky130_fd_pr__[np]fet_}
 }

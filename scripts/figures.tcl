@@ -107,14 +107,14 @@ proc figures::bias {folder} {
     measure::figure ibias_total_na [expr {1e9 * [measure::average $time [measure::column $table total] [expr {$end - 1e-6}] $end]}]
 }
 
-# Core alone: the settled change of Vref for the rail step at 150 us, with
+# Core alone: the settled change of Vref for the rail step at 300 us, with
 # the kick off and then held on
 proc figures::railstep {folder} {
     foreach name {railstep-off.dat railstep-on.dat} {
         set table [table $folder $name]
         lassign [columns $table time vref] time vref
-        set before [measure::average $time $vref 140e-6 150e-6]
-        set after [measure::average $time $vref 290e-6 300e-6]
+        set before [measure::average $time $vref 290e-6 300e-6]
+        set after [measure::average $time $vref 440e-6 450e-6]
         measure::figure dvref_mv [expr {1e3 * abs($after - $before)}]
     }
 }

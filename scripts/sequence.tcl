@@ -73,6 +73,19 @@ proc figures::overlap {spans others} {
     return $found
 }
 
+# A false operating point of the kit's xhigh_po can leave Vref far above the
+# rail that supplies the core, which no circuit reaches. Such a run is refused
+# rather than measured.
+set figures::vref_over_rail 0.5
+
+proc figures::physical {time vref vreg} {
+    foreach when $time ref $vref rail $vreg {
+        if {$ref > $rail + $figures::vref_over_rail} {
+            error "Vref is $ref V with the rail at $rail V at $when s, a state no circuit reaches"
+        }
+    }
+}
+
 # What every instant with ready high shows, from one table: the number of
 # rising edges of ready from the time from on, the rail's range and the
 # largest Vref error in percent of its final value while ready is high, and
@@ -80,6 +93,7 @@ proc figures::overlap {spans others} {
 # them are judged. Returns a dict.
 proc figures::while_ready {table from {within ""}} {
     lassign [columns $table time vref ready vreg] time vref ready vreg
+    physical $time $vref $vreg
     set end [lindex $time end]
     set from [expr {max($from, [lindex $time 0])}]
     set window_start [expr {$end - $figures::window}]

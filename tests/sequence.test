@@ -69,6 +69,13 @@ test brownout.vref_any {figures_of brownout brownout_good vref_ready_any_error_p
 test brownout.fall {lsort -unique [figures_of brownout brownout_good t_ready_fall_us]} 2.84967
 test brownout.no_table {lindex [run tclsh $figures_script brownout [file join $cases ramps_good]] 0} 1
 
+# Vref may sit up to 0.5 V above the rail, and anywhere below it
+
+test sequence.physical {figures::physical {0 1 2} {1.2 1.8 0.0} {1.75 1.35 3.0}} {}
+test_error sequence.physical_vref_over_rail {
+    figures::physical {0 1 2} {1.2 1.9 1.2} {1.75 1.35 1.75}
+} "*1.9 V with the rail at 1.35 V at 1 s*"
+
 # Spans of one list inside another's, cut at both ends
 test sequence.overlap {figures::overlap {{0 10} {20 30}} {{5 25}}} {{5 10} {20 25}}
 test sequence.overlap_none {figures::overlap {{0 10}} {{10 20}}} {}

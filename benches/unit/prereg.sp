@@ -33,7 +33,7 @@ vmeas vbat vbat_pre 0
 xbias_startref vbat en ib_startref biasmirror scale=1
 xbias_prereg vbat en ib_prereg biasmirror scale=2.5
 xstartref vbat 0 start_hv pd_hv ib_startref vdiv rembar_startref
-xprereg vbat_pre 0 vdiv vref start_hv pd_hv ib_prereg vreg vreg pass_gate rembar_prereg
+xprereg vbat_pre 0 vdiv vref start_hv pd_hv ib_prereg vreg vreg pass_gate drive_bound rembar_prereg
 * core and ready detector, 4.8 uA at 1.75 V
 rload vreg load 365k
 vload load 0 0
@@ -42,7 +42,7 @@ vload load 0 0
 vmove_div move_div 0 dc 1.1
 vmove_ref move_ref 0 dc 1.2
 xbias_move vbat en ib_move biasmirror scale=2.5
-xmove vbat 0 move_div move_ref start_hv pd_hv ib_move vreg_move vreg_move gate_move rembar_prereg
+xmove vbat 0 move_div move_ref start_hv pd_hv ib_move vreg_move vreg_move gate_move bound_move rembar_prereg
 rload_move vreg_move 0 365k
 
 * loop gain by Tian's method, broken between vreg_drive and vreg, and rail rejection
@@ -53,7 +53,7 @@ vloop_pd pd_loop 0 dc 0
 vloop_div div_loop 0 dc 1.2
 vloop_ref ref_loop 0 dc 1.2
 xbias_loop bat_loop en_loop ib_loop biasmirror scale=2.5
-xloop bat_loop 0 div_loop ref_loop start_loop pd_loop ib_loop drive_loop rail_loop gate_loop rembar_prereg
+xloop bat_loop 0 div_loop ref_loop start_loop pd_loop ib_loop drive_loop rail_loop gate_loop bound_loop rembar_prereg
 vinj drive_loop rail_loop dc 0 ac 0
 iinj 0 rail_loop dc 0 ac 0
 rload_loop rail_loop 0 365k

@@ -4,13 +4,19 @@ REMBAR ready detector unit bench: thresholds, kick, delay and current
 .param ib_set={vdd < 2.5 ? 62n : (vdd > 3.45 ? 152n : 98n)}
 .option method=gear
 
-xdut vreg 0 vbat vref ib_in pd_hv pass_gate kick handover ready_lv discharge rembar_ready
+xdut vreg 0 vbat vref ib_in pd_hv drive_bound kick handover ready_lv discharge rembar_ready
 
-* battery, and the pass gate on a copy of the pass mirror's diode: 0.4 uA as in regulation,
-* and from 170 to 190 us 1.2 uA, under the drive's bound at every corner
+* battery, and the pre-regulator's bound sense as it sits there: gates one diode drop up on
+* about half of ib_ready, sources on drive_lim, which rises from 20 mV to 0.4 V with the drive
+* at its bound from 170 to 190 us
 vbatsrc vbat 0 {vdd}
-xmpassdiode pass_gate pass_gate vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-ipass pass_gate 0 pwl(0 0.4u 170u 0.4u 170.1u 1.2u 190u 1.2u 190.1u 0.4u)
+ibound 0 bound_ref {ib_set / 2}
+xmboundref bound_ref bound_ref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmsense1 drive_bound bound_ref drive_lim 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmsense2 drive_bound bound_ref drive_lim 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmsense3 drive_bound bound_ref drive_lim 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmsense4 drive_bound bound_ref drive_lim 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+vlim drive_lim 0 pwl(0 0.02 170u 0.02 170.1u 0.4 190u 0.4 190.1u 0.02)
 
 * rail, bias current and power-down
 vregsrc regsrc 0 pwl(0 0 20u 1.75)
@@ -33,7 +39,7 @@ xloadready 0 ready_lv 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 p
 xloaddis 0 discharge 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 .control
-save vref handover ready_lv discharge xdut.dropout i(vregsrc) i(vkick) xdut.dly
+save vref handover ready_lv discharge drive_bound i(vregsrc) i(vkick) xdut.dly
 tran 50n 420u 0 200n
 
 let ikick = -i(vkick)
@@ -62,8 +68,8 @@ meas tran handover_start_max_v max v(handover) from=0 to=70u
 meas tran handover_high_v avg v(handover) from=150u to=195u
 meas tran ready_lv_high_v avg v(ready_lv) from=150u to=195u
 meas tran discharge_max_v max v(discharge) from=150u to=195u
-meas tran dropout_regulated_v max v(xdut.dropout) from=150u to=169u
-meas tran dropout_bound_v min v(xdut.dropout) from=180u to=190u
+meas tran bound_regulated_v max v(drive_bound) from=150u to=169u
+meas tran bound_at_bound_v min v(drive_bound) from=180u to=190u
 meas tran handover_pd_v max v(handover) from=305u to=340u
 meas tran ready_lv_pd_v max v(ready_lv) from=305u to=340u
 meas tran dly_pd_v max v(xdut.dly) from=305u to=340u
@@ -87,8 +93,8 @@ print handover_start_max_v
 print handover_high_v
 print ready_lv_high_v
 print discharge_max_v
-print dropout_regulated_v
-print dropout_bound_v
+print bound_regulated_v
+print bound_at_bound_v
 print handover_pd_v
 print ready_lv_pd_v
 print dly_pd_v

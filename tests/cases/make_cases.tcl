@@ -192,8 +192,8 @@ write_table [file join $here bias_good bias.dat] {time prereg core ready startre
 # with it on, with a 3 mV spike during the step that the settled change ignores
 foreach name {railstep-off railstep-on} shift {0.5e-3 -0.8e-3} {
     set rows {}
-    for {set step 0} {$step <= 300} {incr step} {
-        set vref [expr {$step <= 150 ? 1.2 : ($step < 160 ? 1.203 : 1.2 + $shift)}]
+    for {set step 0} {$step <= 450} {incr step} {
+        set vref [expr {$step <= 300 ? 1.2 : ($step < 310 ? 1.203 : 1.2 + $shift)}]
         lappend rows [list [expr {$step * 1e-6}] $vref]
     }
     write_table [file join $here railstep_good $name.dat] {time vref} $rows
