@@ -23,7 +23,7 @@ domains:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: layout
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # The start-up reference alone at the crossings of the battery range
 clamp:
@@ -57,7 +57,7 @@ FORCE:
 # The whole IP from the 10 us ramp in 20 fixed-seed mismatch samples at slow_cold and fast_hot
 startup-mismatch:
 	mkdir -p records
-	$(SIGNOFF) sim $(RECORDS) startup --corner slow_cold,fast_hot --samples 20 -j 4 \
+	$(SIGNOFF) sim $(RECORDS) startup --corner slow_cold,fast_hot --samples 20 -j 2 \
 	  --out build/records/startup-mismatch > records/startup-mismatch.txt 2>&1; \
 	echo "exit status $$?" >> records/startup-mismatch.txt
 	tail -n 5 records/startup-mismatch.txt

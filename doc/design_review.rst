@@ -86,7 +86,7 @@ The plan of REMBAR was read by reviewers who had no part in it, working concrete
 Review of the first circuit
 ---------------------------
 
-The first circuit met every locked row on the schematic. It was then run through cases that its own benches did not cover, which gave DR-12 to DR-17, and a second reading of the revised plan gave DR-18 to DR-22.
+The first circuit met every locked row on the schematic. It was then run through cases that its own benches did not cover, which gave DR-12 to DR-17, and a second reading of the revised plan gave DR-18 to DR-22. The fixes below are built, but the sign-off run of the revised IP (README, Results) found that the new hand-over is not robust yet: 7 of 40 start-ups in mismatch at slow_cold and fast_hot never hand over, two vref_sigma samples and one loop start-up end with ready low, and some transients of the start-up sequence still end in false solutions of the kit's resistor model. Those items stand in signoff/pending, and the locked rows they break (tc, vref_sigma and the phase margins) fail CI until they are mended.
 
 .. list-table::
    :header-rows: 1
