@@ -4,19 +4,7 @@
 
 set here [file dirname [file normalize [info script]]]
 
-proc write_table {path names rows} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle " [join $names {  }]"
-    foreach row $rows {
-        set fields {}
-        foreach value $row {
-            lappend fields [format %.9e $value]
-        }
-        puts $handle " [join $fields {  }]"
-    }
-    close $handle
-}
+source [file join $here tables.tcl]
 
 # A triangle of the given height, centred on middle, 4 us at its base
 proc bump {time middle height} {

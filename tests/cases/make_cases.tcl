@@ -5,19 +5,7 @@
 
 set here [file dirname [file normalize [info script]]]
 
-proc write_table {path names rows} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle " [join $names {  }]"
-    foreach row $rows {
-        set fields {}
-        foreach value $row {
-            lappend fields [format %.9e $value]
-        }
-        puts $handle " [join $fields {  }]"
-    }
-    close $handle
-}
+source [file join $here tables.tcl]
 
 # Vref settles exponentially from 50 us with a 20 us time constant, ready
 # rises over 1 us centred on 180 us, the rail has a 1.9 V bump at 100 us,

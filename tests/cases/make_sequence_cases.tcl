@@ -4,15 +4,7 @@
 
 set here [file dirname [file normalize [info script]]]
 
-proc write_table {path names rows} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle " [join $names {  }]"
-    foreach row $rows {
-        puts $handle " [join [lmap value $row {format %.9e $value}] {  }]"
-    }
-    close $handle
-}
+source [file join $here tables.tcl]
 
 # A triangle of height size and half-width half centred on middle
 proc bump {time middle half size} {
