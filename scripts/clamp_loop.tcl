@@ -60,19 +60,10 @@ proc clamp::run {deck folder header netlist} {
     figures::clamp_loop $folder
 }
 
+proc clamp::run_deck {deck folder header netlist} {
+    run [file normalize $deck] $folder $header $netlist
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh clamp_loop.tcl DECK"
-        exit 2
-    }
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists env($name)]} {
-            puts stderr "clamp_loop: $name is not set"
-            exit 2
-        }
-    }
-    if {[catch {clamp::run [file normalize [lindex $argv 0]] $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)} message]} {
-        puts stderr "clamp_loop: $message"
-        exit 1
-    }
+    ready::command_main clamp_loop DECK clamp::run_deck
 }

@@ -167,19 +167,26 @@ proc ready::run {bench folder header netlist {figure_arguments {}}} {
     figures::$bench $folder {*}$figure_arguments
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+# Entry of a signoff command bench: one argument, the run's environment, and
+# a non-zero exit with the message when the bench cannot give its figures.
+proc ready::command_main {tool usage command} {
+    global argv env
     if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh ready_point.tcl BENCH"
+        puts stderr "usage: tclsh $tool.tcl $usage"
         exit 2
     }
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
         if {![info exists env($name)]} {
-            puts stderr "ready_point: $name is not set; run it as a signoff command bench"
+            puts stderr "$tool: $name is not set; run it as a signoff command bench"
             exit 2
         }
     }
-    if {[catch {ready::run [lindex $argv 0] $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)} message]} {
-        puts stderr "ready_point: $message"
+    if {[catch {{*}$command [lindex $argv 0] $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)} message]} {
+        puts stderr "$tool: $message"
         exit 1
     }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    ready::command_main ready_point BENCH ready::run
 }

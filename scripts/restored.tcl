@@ -79,18 +79,5 @@ proc restored::run {bench folder header netlist} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh restored.tcl tc|loadreg|noise"
-        exit 2
-    }
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists env($name)]} {
-            puts stderr "restored: $name is not set; run it as a signoff command bench"
-            exit 2
-        }
-    }
-    if {[catch {restored::run [lindex $argv 0] $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)} message]} {
-        puts stderr "restored: $message"
-        exit 1
-    }
+    ready::command_main restored tc|loadreg|noise restored::run
 }
