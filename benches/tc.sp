@@ -1,31 +1,37 @@
 * REMBAR Vref against temperature in the ready state
 
 .include ../netlist/rembar.spice
-.include common/supplies.inc
 
-.param cload=10p iload=0 battery_ac=0
+.param cload=10p iload=0 settled=0
 
+* The start-up ramps both supplies from zero; with settled = 1 they hold their values
+* from the start, for the steps in temperature that begin in the ready state.
+vbat_source battery 0 dc {vdd} pwl(0 {settled * vdd} 10u {vdd})
+rbattery battery vbat 10
+vdvdd_source logic 0 dc {dvdd} pwl(0 {settled * dvdd} 10u {dvdd})
+rlogic logic dvdd 100
 vpd_source pd_drive 0 0
 rpd pd_drive pd 1k
+
+rload vref 0 {1.2 / max(iload, 1e-12)}
+cvref vref 0 {cload}
+cready ready 0 20f
+
 xdut vbat dvdd 0 pd ready vref rembar
 
-* One start-up transient a temperature, so that each point is the ready
-* state itself: operating points at the ends of the range fall into other
-* states from nodesets taken at the corner's own temperature.
+* One step in temperature: the run starts from the ready state of the step
+* before (.ic lines) and settles at its own temperature.
 .control
+set wr_singlescale
+set wr_vecnames
 save v(vref) v(ready) v(xdut.xopen.start_hv) v(xdut.xopen.xcore.stage1)
-echo "temperature vref ready start_hv stage1" > tc.dat
-foreach degrees -40 -25 -10 5 15 27 40 55 70 85 100 115 125
-  option temp = $degrees
-  tran 0.25u 400u uic
-  let last = length(v(vref)) - 1
-  let vref_at = v(vref)[last]
-  let ready_at = v(ready)[last]
-  let start_hv_at = v(xdut.xopen.start_hv)[last]
-  let stage1_at = v(xdut.xopen.xcore.stage1)[last]
-  echo "$degrees $&vref_at $&ready_at $&start_hv_at $&stage1_at" >> tc.dat
-  destroy all
-end
+tran 0.5u 100u
+let vref = v(vref)
+let ready = v(ready)
+let start_hv = v(xdut.xopen.start_hv)
+let stage1 = v(xdut.xopen.xcore.stage1)
+wrdata step.dat vref ready start_hv stage1
+wrnodev step.ic
 .endc
 
 .end

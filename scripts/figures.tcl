@@ -40,27 +40,35 @@ proc figures::start_up {table start} {
     }
 
     set final [measure::average $time $vref $window_start $end]
+    dict set result vref_v $final
+    dict set result vreg_v [measure::average $time $vreg $window_start $end]
+    dict set result vreg_peak_v [measure::maximum $time $vreg $start $end]
+
+    # Without ready there is no ready time, and the rows on it fail for want
+    # of a figure, while the rail and Vref are still judged.
     if {[measure::minimum $time $ready $window_start $end] < $figures::ready_level} {
-        error "ready is not high at the end of the run"
+        puts stderr "ready is not high at the end of the run, so it gives no ready time"
+        return $result
     }
     set rise [measure::first_cross $time $ready $figures::ready_level rise $start]
     set settled [measure::settle_time $time $vref $final $figures::settle_band]
-
-    dict set result vref_v $final
     dict set result t_ready_us [expr {($rise - $start) * 1e6}]
     dict set result settle_margin_us [expr {($rise - $settled) * 1e6}]
-    dict set result vreg_v [measure::average $time $vreg $window_start $end]
-    dict set result vreg_peak_v [measure::maximum $time $vreg $start $end]
     dict set result rise $rise
     return $result
 }
 
+proc figures::print_found {found names} {
+    foreach name $names {
+        if {[dict exists $found $name]} {
+            measure::figure $name [dict get $found $name]
+        }
+    }
+}
+
 proc figures::startup {folder} {
     set table [table $folder startup.dat]
-    set found [start_up $table 0]
-    foreach name {vref_v t_ready_us settle_margin_us vreg_v vreg_peak_v} {
-        measure::figure $name [dict get $found $name]
-    }
+    print_found [start_up $table 0] {vref_v t_ready_us settle_margin_us vreg_v vreg_peak_v}
 
     # The divider is cut at the hand-over, which can come well before ready.
     lassign [columns $table time divider isupply handover] time divider isupply handover
@@ -81,10 +89,7 @@ proc figures::restart {folder} {
     foreach name {restart_late.dat restart_early.dat} {
         set table [table $folder $name]
         set release [lindex [measure::column $table release] 0]
-        set found [start_up $table $release]
-        foreach figure {t_ready_us vreg_peak_v settle_margin_us} {
-            measure::figure $figure [dict get $found $figure]
-        }
+        print_found [start_up $table $release] {t_ready_us vreg_peak_v settle_margin_us}
     }
 }
 

@@ -4,6 +4,18 @@ namespace eval measure {}
 
 # Tables
 
+# Writes rows of numbers under a header of names, as ngspice's wrdata lays a
+# table out
+proc measure::write_table {path names rows} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle " [join $names {  }]"
+    foreach row $rows {
+        puts $handle " [join [lmap value $row {format %.9e $value}] {  }]"
+    }
+    close $handle
+}
+
 # A table is a dict of column name -> list of numbers. ngspice writes a complex
 # vector as two columns under one name, so the second becomes NAME:im.
 proc measure::read_table {path} {

@@ -15,6 +15,10 @@ namespace eval ready {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable start_up "tran 0.25u 600u uic"
     variable vref_tolerance 2e-3
+    # Steps of at most 15 C, so each run starts near its own ready state
+    variable temperatures {-40 -25 -10 5 15 27 40 55 70 85 100 115 125}
+    # Vref may still move this much from one final window to the next
+    variable step_settle 20e-6
 }
 
 # The deck's lines with the project's includes written out, and its .control
@@ -121,15 +125,19 @@ proc ready::node_voltages {path} {
     return $voltages
 }
 
-proc ready::run {bench folder header netlist {figure_arguments {}}} {
-    variable root
-    variable start_up
-    variable vref_tolerance
-    lassign [split_deck [flatten [file join $root benches $bench.sp]]] circuit control
-    set common [list ".include \"$netlist\"" {*}$circuit]
-    # The corner's parameters come last, so that they win over the deck's defaults.
-    set corner [list ".include \"$header\""]
+# The corner's temperature, where the temperature steps start
+proc ready::corner_temperature {} {
+    global env
+    if {![info exists env(SIGNOFF_TEMP)] || ![string is double -strict $env(SIGNOFF_TEMP)]} {
+        error "SIGNOFF_TEMP does not give the corner's temperature"
+    }
+    return $env(SIGNOFF_TEMP)
+}
 
+# A start-up transient of the bench's circuit, and its node voltages at the
+# end, which must be those of the ready state
+proc ready::start_state {bench folder common corner} {
+    variable start_up
     write [file join $folder state.sp] [list "* $bench: start-up into the ready state" {*}$common {*}$corner \
         .control "save v(vref) v(ready)" $start_up "wrnodev state.ic" .endc .end]
     simulate $folder state
@@ -142,6 +150,20 @@ proc ready::run {bench folder header netlist {figure_arguments {}}} {
     if {[dict get $state ready] < $figures::ready_level} {
         error "ready is low at the end of the start-up transient"
     }
+    return $state
+}
+
+proc ready::run {bench folder header netlist {figure_arguments {}}} {
+    variable root
+    variable vref_tolerance
+    if {$bench eq "tc"} {
+        return [temperature_steps $folder $header $netlist {*}$figure_arguments]
+    }
+    lassign [split_deck [flatten [file join $root benches $bench.sp]]] circuit control
+    set common [list ".include \"$netlist\"" {*}$circuit]
+    # The corner's parameters come last, so that they win over the deck's defaults.
+    set corner [list ".include \"$header\""]
+    set state [start_state $bench $folder $common $corner]
 
     set nodesets {}
     dict for {node value} $state {
@@ -165,6 +187,73 @@ proc ready::run {bench folder header netlist {figure_arguments {}}} {
         error [format "the operating point's vref is %.2f mV from the start-up transient's" [expr {$moved * 1e3}]]
     }
     figures::$bench $folder {*}$figure_arguments
+}
+
+# Vref against temperature. From the ready state at the corner's temperature,
+# two chains of runs step out to each end of the range, each run starting
+# from the node voltages at the end of the one before and settling at its own
+# temperature with the supplies held. A chip warmed or cooled slowly stays in
+# its ready state the same way, and no run passes through a start-up.
+proc ready::temperature_steps {folder header netlist {suffix ""}} {
+    variable root
+    variable temperatures
+    variable step_settle
+    lassign [split_deck [flatten [file join $root benches tc.sp]]] circuit control
+    set common [list ".include \"$netlist\"" {*}$circuit]
+    set corner [list ".include \"$header\""]
+    set start [corner_temperature]
+    set state [start_state tc $folder $common $corner]
+
+    set hot {}
+    set cold {}
+    foreach degrees [lsort -real $temperatures] {
+        if {$degrees > $start} {
+            lappend hot $degrees
+        } elseif {$degrees < $start} {
+            set cold [linsert $cold 0 $degrees]
+        }
+    }
+    set rows {}
+    foreach chain [list [list $start {*}$hot] $cold] {
+        set voltages $state
+        foreach degrees $chain {
+            set name [format "step_%+g" $degrees]
+            set initial {}
+            dict for {node value} $voltages {
+                lappend initial ".ic v($node)=$value"
+            }
+            write [file join $folder $name.sp] [list "* tc: ready state at $degrees C" {*}$common {*}$initial {*}$corner \
+                .control "alterparam settled = 1" reset "option temp = $degrees" {*}$control .endc .end]
+            file delete -force [file join $folder step.dat] [file join $folder step.ic]
+            simulate $folder $name
+            file rename -force [file join $folder step.dat] [file join $folder $name.dat]
+            file rename -force [file join $folder step.ic] [file join $folder $name.ic]
+            lappend rows [list $degrees {*}[settled_step [file join $folder $name.dat]]]
+            set voltages [node_voltages [file join $folder $name.ic]]
+        }
+    }
+    measure::write_table [file join $folder tc.dat] {temperature vref ready start_hv stage1} [lsort -real -index 0 $rows]
+    figures::tc $folder $suffix
+}
+
+# The end of one step in temperature: Vref, ready, start_hv and the first
+# stage averaged over the final window, once Vref has stopped moving
+proc ready::settled_step {path} {
+    variable step_settle
+    set table [measure::read_table $path]
+    set time [measure::column $table time]
+    set end [lindex $time end]
+    set from [expr {$end - $figures::window}]
+    set vref [measure::column $table vref]
+    set drift [expr {[measure::average $time $vref $from $end] - [measure::average $time $vref [expr {$from - $figures::window}] $from]}]
+    if {abs($drift) > $step_settle} {
+        error [format "%s: Vref still moves %.1f uV over the final window" [file tail $path] [expr {$drift * 1e6}]]
+    }
+    set found {}
+    foreach name {vref ready start_hv stage1} {
+        lappend found [measure::average $time [measure::column $table $name] $from $end]
+    }
+    return $found
 }
 
 # Entry of a signoff command bench: one argument, the run's environment, and

@@ -48,22 +48,12 @@ proc restored::netlist {source folder} {
     return $path
 }
 
-# A plain deck with its transient analyses, run on the given cells
-proc restored::deck {bench folder header netlist} {
-    variable root
-    lassign [ready::split_deck [ready::flatten [file join $root benches $bench.sp]]] circuit control
-    ready::write [file join $folder $bench.sp] [list "* $bench on the linear resistor copy" \
-        ".include \"$netlist\"" {*}$circuit ".include \"$header\"" .control {*}$control .endc .end]
-    ready::simulate $folder $bench
-}
-
 proc restored::run {bench folder header netlist} {
     set inside [file join $folder restored]
     set cells [netlist $netlist $inside]
     switch -- $bench {
         tc {
-            deck tc $inside $header $cells
-            figures::tc $inside _restored
+            ready::run tc $inside $header $cells _restored
         }
         loadreg {
             ready::run loadreg $inside $header $cells _restored

@@ -30,9 +30,12 @@ test startup.peak {figure_of $startup vreg_peak_v} 1.9 1e-6
 test startup.divider {figure_of $startup divider_ratio} 0.004 1e-5
 test startup.current {figure_of $startup idd_ua} 12.0 1e-6
 
-test startup.ready_falls {
-    lindex [run tclsh $figures_script startup [file join $cases startup_ready_falls]] 0
-} 1
+# Ready falls at 300 us: the rail and Vref are still printed, the ready time is not
+set fallen [run tclsh $figures_script startup [file join $cases startup_ready_falls]]
+test startup.ready_falls_exit {lindex $fallen 0} 0
+test startup.ready_falls_rail {figure_of [lindex $fallen 1] vreg_v} 1.75 1e-6
+test startup.ready_falls_no_time {regexp -line {^t_ready_us =} [lindex $fallen 1]} 0
+test startup.ready_falls_said {string match "*ready is not high*" [lindex $fallen 1]} 1
 test startup.no_current_column {
     lassign [run tclsh $figures_script startup [file join $cases startup_no_current]] code output
     list $code [string match "*no column isupply*" $output]

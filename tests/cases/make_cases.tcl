@@ -186,3 +186,18 @@ foreach name {railstep-off railstep-on} shift {0.5e-3 -0.8e-3} {
     }
     write_table [file join $here railstep_good $name.dat] {time vref} $rows
 }
+
+# One step in temperature, 100 us sampled every 0.5 us: Vref settles from 1 mV
+# high with 5 us, or keeps drifting by 2 uV/us either way.
+foreach {name law} {
+    step_settled {1.2 + 1e-3 * exp(-$t / 5e-6)}
+    step_rising {1.2 + 2.0 * $t}
+    step_falling {1.2 - 2.0 * $t}
+} {
+    set rows {}
+    for {set index 0} {$index <= 200} {incr index} {
+        set t [expr {$index * 0.5e-6}]
+        lappend rows [list $t [expr $law] 1.8 0.0 0.55]
+    }
+    write_table [file join $here tc_steps $name.dat] {time vref ready start_hv stage1} $rows
+}
