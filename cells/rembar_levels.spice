@@ -29,9 +29,11 @@ xmstartpd ib_levels run vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.1
 * minimum-size logic
 xmstartnp start_n ib_levels vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmstartnn start_n ib_levels vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* drives the start_hv gates of the pre-regulator and start-up reference
-xmstartp start_hv start_n vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmstartn start_hv start_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* drives the start_hv gates of the pre-regulator, start-up reference and soft start
+* The driver is long and narrow, so the edge that reaches every battery-domain switch takes
+* tens of ns (25 ns falling at slow_cold on 2.1 V, 0.2 us rising on 1.6 V).
+xmstartp start_hv start_n vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmstartn start_hv start_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * start_hv to ready
 * A NAND of start_n and ready_lv on dvdd needs no latch, so ready is low whenever the battery

@@ -6,4 +6,4 @@ The parking path of the soft start was first an xhigh_po resistor from vref to a
 
 While this was chased, the battery divider also lost two MIM capacitors (53 and 20 fF, in the ratio of its resistors) that had been added to speed up its tap, and the benches moved to method=gear, as the unit benches already use against trapezoidal ringing. Neither was shown to be needed. The tap's own time constant, about 10 Mohm with its gate and wiring, is near 0.15 us, well under the comparator's delay.
 
-These changes did not remove the cause, and the failures came back on later runs. The runaway is a false solution of the kit's xhigh_po, mostly in the core's short resistor units, found by the solver at switching edges (see the note on switching edges and the core's resistor strings). The switches stay on the vref side and the benches keep rshunt=1e12, because the knee string and the clamp amplifier's output of the start-up reference do float after the hand-over, held only by junction leakage.
+These changes did not remove the cause, and the failures came back on later runs. The runaway is a false solution of the kit's xhigh_po, mostly in the core's short resistor units, found by the solver at switching edges (see the note on switching edges and the core's resistor strings). The benches keep rshunt=1e12, because the knee string and the clamp amplifier's output of the start-up reference do float after the hand-over, held only by junction leakage. The switches later went back to the vdiv side, with the resistor hanging from vref, so that their gate charge lands on the filter capacitor rather than on the top of the core's strings (see the note on hand-over edges and the false solutions of the kit's xhigh_po).
