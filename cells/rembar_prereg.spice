@@ -13,14 +13,16 @@ xmbiasoffn ib_prereg pd_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.2
 xmbiasoffp bias_p pd_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * cascode bias
-* 60 nA into a 1/20 diode leaves 0.2 V or more across the fold sources at every corner
+* 60 nA into a 1/20 diode over 3.3 Mohm leaves 0.34 V or more across the fold stacks at every corner
 xmcascn vcasc ib_prereg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmcascp vcasc vcasc vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xmcascp vcasc vcasc cascp_src vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xrcascp vbat cascp_src vss sky130_fd_pr__res_xhigh_po w=0.35 l=467
 
-* output cascode bias, 90 nA into two stacked 1/48 diodes
+* output cascode bias, 90 nA into two stacked 1/29 diodes
+* This sits between the mirror's headroom at slow_cold and the output cascode's at fast_hot.
 xmcascnp vcascn bias_p vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmcascnd1 vcascn vcascn cascn_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xmcascnd2 cascn_mid vcascn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xmcascnd1 vcascn vcascn cascn_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=20 as=0.203 ad=0.203 ps=1.98 pd=1.98
+xmcascnd2 cascn_mid vcascn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=20 as=0.203 ad=0.203 ps=1.98 pd=1.98
 
 * steering threshold
 * 45 nA PTAT into 10 Mohm gives 0.45 V, low enough for the steering pair's headroom at 2.1 V
@@ -53,32 +55,65 @@ xrvref vref vref_filt vss sky130_fd_pr__res_xhigh_po w=0.35 l=1356
 xcvref vref_filt vss sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 
 * input pairs
-* The 45 nA tail keeps the input gm a tenth of the mirror diode's, whose pole with Cc must sit
-* well above the crossover. Weak inversion leaves 0.15 V across the tails with 1.04 V in at slow_cold.
-xmtaildiv com_div tail_div_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmindiv fold_diode vdiv com_div vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xmfbdiv fold_out fb com_div vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xmtailref com_ref tail_ref_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xminref fold_diode vref_filt com_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xmfbref fold_out fb com_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* The 70 nA tail runs the pairs in weak inversion, which leaves 0.23 V across the tails with
+* 1.04 V in at slow_cold.
+xmtaildiv com_div tail_div_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=4 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xmindiv fold_diode vdiv com_div vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=3 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xmfbdiv fold_out fb com_div vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=3 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xmtailref com_ref tail_ref_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=4 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xminref fold_diode vref_filt com_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=3 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xmfbref fold_out fb com_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=3 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
 * folded cascode
-* The mirror side's source is 2.5% larger, so the drive stays off while both pairs are starved.
-xmfoldout fold_out bias_p vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xmfolddiode fold_diode bias_p vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=16.4 l=8 as=4.76 ad=4.76 ps=33.38 pd=33.38
+* The fold sources carry 220 nA, well above the tail, so that the mirror's cascode stays fast.
+* Their gm against the pairs' sets much of the offset, so they are 80 um long stacks in strong
+* inversion with a diode of their own rather than copies of bias_p.
+xmfoldbiasn bias_fold ib_prereg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmfoldbias4 bias_fold bias_fold fold_bias_c vbat sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xmfoldbias3 fold_bias_c bias_fold fold_bias_b vbat sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xmfoldbias2 fold_bias_b bias_fold fold_bias_a vbat sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xmfoldbias1 fold_bias_a bias_fold vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xmfoldbiasoff bias_fold pd_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmfoldout4 fold_out bias_fold fold_out_c vbat sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xmfoldout3 fold_out_c bias_fold fold_out_b vbat sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xmfoldout2 fold_out_b bias_fold fold_out_a vbat sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xmfoldout1 fold_out_a bias_fold vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xmfolddiode4 fold_diode bias_fold fold_diode_c vbat sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xmfolddiode3 fold_diode_c bias_fold fold_diode_b vbat sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xmfolddiode2 fold_diode_b bias_fold fold_diode_a vbat sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xmfolddiode1 fold_diode_a bias_fold vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xmcascout amp_out vcasc fold_out vbat sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xmcascdiode mirror vcasc fold_diode vbat sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
+* NMOS mirror
+* Cc enters at the cascode's source, whose own mismatch does not matter. The 1.1 Mohm under each
+* mirror device cuts its gm, and so its share of the offset, by about four. More degeneration or
+* larger devices slow the gate node and make the rail ring.
+xmloadcasc mirror vcascn mirror_low vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xmloaddiode mirror_low mirror load_diode_src vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xrloaddiode load_diode_src vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=740
 xmncascout amp_out vcascn sink_out vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xmloaddiode mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmloadout sink_out mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmloadout sink_out mirror load_out_src vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xrloadout load_out_src vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=740
+
+* start-up skew
+* While start_hv is high, about 4 nA drawn from fold_out holds the drive off as long as both pairs
+* are starved. It ends at the hand-over, so it adds nothing to the offset after ready.
+xmskewsw fold_out start_hv skew_sw vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmskew1 skew_sw ib_prereg skew_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmskew2 skew_1 ib_prereg skew_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmskew3 skew_2 ib_prereg skew_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmskew4 skew_3 ib_prereg skew_4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmskew5 skew_4 ib_prereg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * compensation
-* Cc from the pass drain into the mirror's diode splits the poles. The diode is referred to ground,
-* so a battery step moves no charge through Cc, where a PMOS cascode's source would carry Cc times
-* the step into amp_out. Cc sits on vreg_drive so the local loop stays closed when vreg_drive and
-* vreg are opened.
-xccomp vreg_drive mirror sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xcamp amp_out vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+* Cc from the pass drain into the mirror's cascode source splits the poles. That node is referred
+* to ground, so a battery step moves no charge through Cc, where a PMOS cascode's source would carry
+* Cc times the step into amp_out. Cc sits on vreg_drive so the local loop stays closed when vreg_drive
+* and vreg are opened. Cc and C_amp grow with the input gm, which keeps the crossover and the local
+* loop where they were.
+xccomp vreg_drive mirror_low sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
+xcamp amp_out vss sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
 
 * bounded drive
 * amp_out is referred to ground, so a battery step leaves the drive current alone. The limiter

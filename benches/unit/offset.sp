@@ -1,0 +1,46 @@
+Pre-regulator offset unit testbench: fb against vdiv and vref at 1.2 V, each input pair in its loop
+
+.param vdd=3.3 dvdd=1.8
+
+* master bias stand-in, as in the pre-regulator unit bench
+.subckt biasmirror vbat en out scale=1
+bptat ptat 0 v = 0.05*(temper+273.15)/300.15*v(en)
+xrbias ptat sense 0 sky130_fd_pr__res_xhigh_po w=0.35 l=67.8
+vsense sense 0 0
+fmirror diode 0 vsense {scale}
+xmdiode diode diode vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmout mid diode vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+bcasc casc 0 v = v(vbat)-1.45
+xmcasc out casc mid vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+.ends biasmirror
+
+vbat vbat 0 pwl 0 0 10u {vdd}
+ven en 0 pwl 0 0 2u 0 10u 1
+vlow low 0 0
+vinput input 0 1.2
+
+* vref pair in the loop, as after the hand-over
+xbias_ref vbat en ib_ref biasmirror scale=2.5
+xref vbat 0 input input low low ib_ref rail_ref rail_ref gate_ref bound_ref rembar_prereg
+rload_ref rail_ref 0 365k
+
+* vdiv pair in the loop, as during the start-up
+xbias_div vbat en ib_div biasmirror scale=2.5
+xdiv vbat 0 input input vbat low ib_div rail_div rail_div gate_div bound_div rembar_prereg
+rload_div rail_div 0 365k
+
+* The shunt keeps the kit's xhigh_po strings off their false solutions, as in the other benches.
+.option rshunt=1e11
+
+.control
+save v(xref.fb) v(xdiv.fb) v(rail_ref) v(rail_div)
+tran 0.5u 200u uic
+meas tran fb_ref find v(xref.fb) at=200u
+meas tran fb_div find v(xdiv.fb) at=200u
+meas tran rail_ref_v find v(rail_ref) at=200u
+meas tran rail_div_v find v(rail_div) at=200u
+let offset_ref_mv = (fb_ref - 1.2)*1e3
+let offset_div_mv = (fb_div - 1.2)*1e3
+print offset_ref_mv offset_div_mv
+.endc
+.end
