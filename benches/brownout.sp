@@ -28,7 +28,7 @@ xdut vbat dvdd 0 pd ready vref rembar
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(ready) v(xdut.vreg) v(battery)
-tran 1u 1850u uic
+tran 1u 1850u 0 0.1u uic
 let vref = v(vref)
 let ready = v(ready)
 let vreg = v(xdut.vreg)

@@ -42,7 +42,7 @@ cready ready 0 20f
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(ready) v(xdut.vreg) v(vbat) v(case)
-tran 0.25u 1200u uic
+tran 0.25u 1200u 0 0.1u uic
 let vref = v(vref)
 let ready = v(ready)
 let vreg = v(xdut.vreg)

@@ -19,7 +19,7 @@ set wr_vecnames
 save v(vref) v(ready) v(xdut.vreg)
 * Steps of at most 0.1 us: a 0.25 us step across the kick's release left one sample's start-up
 * divider in a false state of the kit's xhigh_po strings.
-tran 0.1u 500u uic
+tran 0.1u 350u uic
 let vref = v(vref)
 let ready = v(ready)
 let vreg = v(xdut.vreg)

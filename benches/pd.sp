@@ -18,7 +18,7 @@ xdut vbat dvdd 0 pd ready vref rembar
 set wr_singlescale
 set wr_vecnames
 save v(ready) v(xdut.vreg) i(vbat_source) i(vdvdd_source) i(vpd_source)
-tran 0.5u 300u uic
+tran 0.5u 300u 0 0.1u uic
 let ready = v(ready)
 let vreg = v(xdut.vreg)
 let isupply = -i(vbat_source) - i(vdvdd_source) - i(vpd_source)

@@ -36,12 +36,12 @@ set wr_vecnames
 option method=gear
 save v(vref)
 
-tran 0.2u 450u uic
+tran 0.2u 450u 0 0.1u uic
 let vref = v(vref)
 wrdata railstep-off.dat vref
 
 alter vkick_hold dc=1
-tran 0.2u 450u uic
+tran 0.2u 450u 0 0.1u uic
 let vref = v(vref)
 wrdata railstep-on.dat vref
 .endc

@@ -29,7 +29,7 @@ set wr_vecnames
 save v(vref) v(ready) v(xdut.vreg) v(battery)
 
 * 100 us
-tran 0.5u 450u uic
+tran 0.5u 450u 0 0.1u uic
 let vref = v(vref)
 let ready = v(ready)
 let vreg = v(xdut.vreg)
@@ -39,7 +39,7 @@ wrdata ramps-100u.dat vref ready vreg battery
 * 1 ms
 alterparam ramp = 1m
 reset
-tran 1u 1.45m uic
+tran 1u 1.45m 0 0.1u uic
 let vref = v(vref)
 let ready = v(ready)
 let vreg = v(xdut.vreg)

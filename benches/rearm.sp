@@ -23,7 +23,7 @@ xmpull pulled pull 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(ready) v(xdut.vreg) v(xdut.xopen.vdiv) v(xdut.xopen.start_hv) v(vbat) v(pull)
-tran 0.5u 650u uic
+tran 0.5u 650u 0 0.1u uic
 let vref = v(vref)
 let ready = v(ready)
 let vreg = v(xdut.vreg)

@@ -22,7 +22,7 @@ set wr_vecnames
 save v(vref) v(ready) v(xdut.vreg)
 
 * pd for 20 us long after ready
-tran 0.5u 650u uic
+tran 0.5u 650u 0 0.1u uic
 meas tran first_ready when v(ready)=0.8 rise=1
 let vref = v(vref)
 let ready = v(ready)
@@ -40,7 +40,7 @@ set early_release = $&released
 alterparam pd_start = $early_start
 alterparam pd_width = 2u
 reset
-tran 0.5u $early_stop uic
+tran 0.5u $early_stop 0 0.1u uic
 let vref = v(vref)
 let ready = v(ready)
 let vreg = v(xdut.vreg)

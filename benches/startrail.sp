@@ -37,7 +37,7 @@ chandover handover 0 5f
 set wr_singlescale
 set wr_vecnames
 save v(vreg) v(window)
-tran 0.5u 1000u uic
+tran 0.5u 1000u 0 0.1u uic
 let vreg = v(vreg)
 let sweep = v(window)
 wrdata startrail.dat vreg sweep

@@ -18,7 +18,9 @@ xdut vbat dvdd 0 pd ready vref rembar
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(ready) v(xdut.vreg) v(xdut.xopen.xstart.divider_top) v(xdut.xopen.xstart.divider_tap) v(xdut.xopen.start_hv) v(vbat) i(vbat_source) i(vdvdd_source)
-tran 0.5u 800u uic
+* Steps of at most 0.1 us, as in every start-up of the whole IP: longer steps across the kick's
+* release and the hand-over let the solver land in false states of the kit's xhigh_po strings.
+tran 0.5u 800u 0 0.1u uic
 let vref = v(vref)
 let ready = v(ready)
 let vreg = v(xdut.vreg)

@@ -13,7 +13,8 @@ source [file join [file dirname [info script]] figures.tcl]
 
 namespace eval ready {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable start_up "tran 0.25u 600u uic"
+    # Steps of at most 0.1 us through the start-up, as on the startup bench
+    variable start_up "tran 0.25u 400u 0 0.1u uic"
     variable vref_tolerance 2e-3
     # Steps of at most 15 C, so each run starts near its own ready state
     variable temperatures {-40 -25 -10 5 15 27 40 55 70 85 100 115 125}
