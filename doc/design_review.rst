@@ -86,7 +86,7 @@ The plan of REMBAR was read by reviewers who had no part in it, working concrete
 Review of the first circuit
 ---------------------------
 
-The first circuit met every locked row on the schematic. It was then run through cases that its own benches did not cover, which gave DR-12 to DR-17, and a second reading of the revised plan gave DR-18 to DR-22. The fixes below are built, but the sign-off run of the revised IP (README, Results) found that the new hand-over is not robust yet: 7 of 40 start-ups in mismatch at slow_cold and fast_hot never hand over, two vref_sigma samples and one loop start-up end with ready low, and some transients of the start-up sequence still end in false solutions of the kit's resistor model. Those items stand in signoff/pending, and the locked rows they break (tc, vref_sigma and the phase margins) fail CI until they are mended.
+The first circuit met every locked row on the schematic. It was then run through cases that its own benches did not cover, which gave DR-12 to DR-17, and a second reading of the revised plan gave DR-18 to DR-22. The fixes below are built. The first sign-off run of the revised IP found that the hand-over was not robust yet: 7 of 40 start-ups in mismatch never handed over, and two vref_sigma samples and one loop start-up ended with ready low. The cause was the pre-regulator's input offset, 28 to 40 mV sigma against a 15 mV budget, which is now about 3 mV (doc/failures/prereg-input-offset.md). Transients of the start-up sequence also ended in false solutions of the kit's resistor model. The soft start's switches moved to the vdiv side, the start_hv edge was slowed (doc/failures/ready-handover-false-states.md), every start-up of the whole IP runs with steps of at most 0.1 us (doc/failures/start-up-step-limit.md), and the tc bench steps its temperature from the ready state instead of starting the IP once for each temperature (doc/failures/tc-start-up-per-temperature.md). The brown-out at slow_cold still fails on the circuit itself and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,7 @@ The first circuit met every locked row on the schematic. It was then run through
    * - DR-15
      - After ready the start-up divider floated, and vdiv decayed to 0.45 V in 20 ms at fast_hot, so a later drop of ready handed the pre-regulator a reference near zero.
      - A cold start after any drop of ready.
-     - rembar_softstart parks vdiv on Vref through 14 Mohm after the hand-over, with its switches on the vref side so that no xhigh_po end floats. doc/failures/startref-park-floating-resistor.md.
+     - rembar_softstart parks vdiv on Vref through 14 Mohm after the hand-over. The resistor hangs from vref and its two switches sit on the vdiv side, so their gate charge lands on the filter capacitor and not on the top of the core's strings. doc/failures/startref-park-floating-resistor.md, ready-handover-false-states.md.
      - rearm bench (rows rearm_vdiv, rearm_rail_peak, rearm_ready_time).
    * - DR-16
      - On a slow battery ramp the detector fired with the battery at 1.4 to 1.7 V and the rail at 1.1 to 1.3 V, and Vref later swung by 10% with ready high.
@@ -135,7 +135,7 @@ The first circuit met every locked row on the schematic. It was then run through
    * - DR-20
      - A brown-out with vdiv held charged asks for 1.75 V at once when the battery returns.
      - Rail overshoot after a brown-out.
-     - A low battery, a rail under about 1.45 V or a low Vref while the hand-over is active sends a discharge pulse that empties vdiv, which then recharges through its 20 us filter.
+     - A low battery, a rail under about 1.45 V or a low Vref while the hand-over is active sends a discharge pulse that empties vdiv, which then recharges through its 20 us filter. Not enough at slow_cold: in the 1 ms dip to 1.6 V the master bias starves, the hand-over fires on the collapsed rail, and on the return the rail reaches 2.04 to 2.07 V. Gating the delay on the drive bound mends the false hand-over, but vdiv refills during the dip and the pre-regulator leaves dropout too slowly, so the rail still peaks at 2.07 V (signoff/pending).
      - brownout bench at 20 us and 1 ms (rows brownout_*), rearm.
    * - DR-22
      - Benches that cannot see what their rows claim: the ripple bench cannot pick another bench's worst load, the ready-state loop bench cannot see a clamp that is off, and the tc bench probes a node that an extracted core has only if labelled.

@@ -24,47 +24,55 @@ A power-amplifier burst moves the battery by up to 1.5 V in 1 us. The pass devic
 
 ## Results
 
-Every figure below was printed by one run of `bash .ci/run` on a clean clone of commit 19e1fe7 (`signoff run signoff/rembar.toml` inside it). typical is tt, 3.3 V, 27 C; slow_cold is ss, 2.1 V, -40 C with high resistors and capacitors; fast_hot is ff, 3.6 V, 125 C with low ones. Every bench simulates the extracted bandgap core (capacitance only) with the other leaves as schematics. Where a bench prints several cases, the range or the worst is shown. The own rows added with this revision are marked "own". That run ended in SIGNOFF FAIL. The rows it missed are named in the last column, and the ones that were met before this revision (tc, vref_sigma and the two phase margins) are regressions that must be mended before a release.
+Every figure below was printed by one run of `bash .ci/run` on a clean clone of commit ef04ae1 with an empty HOME (`signoff run signoff/rembar.toml` inside it). typical is tt, 3.3 V, 27 C; slow_cold is ss, 2.1 V, -40 C with high resistors and capacitors; fast_hot is ff, 3.6 V, 125 C with low ones. Every bench simulates the extracted bandgap core (capacitance only) with the other leaves as schematics. Where a bench prints several cases, the range is shown. The project's own rows are marked "own". That run ended in SIGNOFF OPEN: every row is met at every corner except the brown-out at slow_cold and the six rows of the model, logic and flow, which are not built, and all of those stand in signoff/pending.
 
-| Figure | Limit | typical | slow_cold | fast_hot | Bench | Run's verdict |
-|---|---|---|---|---|---|---|
-| Vref after ready (V) | 1.17 to 1.25 at typical, 1.14 to 1.28 | 1.228 | 1.228 | 1.224 | startup | met |
-| Ready after the battery ramp starts (us) | 300 | 99.1 | 194.0 | 87.6 | startup | met |
-| Ready after Vref is within 1% (us) | 0 or more | 34.6 | 60.3 | 43.1 | startup | met |
-| Divider current after ready, share of before | 0.01 | 2.2e-5 | 6.6e-5 | 1.2e-5 | startup | met |
-| Rail after ready (V) | 1.6 to 1.9 | 1.780 | 1.789 | 1.758 | startup | met |
-| Supply current after ready, no load, 3.3 V, 27 C (uA) | 16 | 10.78 | 9.35 | 12.72 | startup | met |
-| Rail on the start-up reference, 2.1 to 3.6 V battery (V) | 1.5 to 1.95, own 1.85 | 1.705 to 1.744 | 1.689 to 1.743 | 1.660 to 1.707 | startrail | met |
-| Master bias within 10% (us) | 30 | 13.8 | 21.5 | 8.1 | bias | met |
-| PSRR at 1 kHz (dB) | -60 | -102.7 | -65.5 | -104.1 | psrr | met |
-| PSRR at 10 MHz (dB) | -30, stretch -40 | -65.0 | -69.1 | -64.3 | psrr | met |
-| Worst PSRR, 10 Hz to 100 MHz (dB) | own -30 | -42.6 | -38.6 | -40.3 | psrr | met |
-| PSRR at 10 kHz, small signal (dB) | | -72.2 | -47.5 | -76.0 | psrr | |
-| PSRR at 10 kHz, 50 mV ripple transient (dB) | | -72.2 | -45.8 | -76.0 | ripple | |
-| MIM capacitance (pF) | 30 | 22.73 | 25.46 | 20.14 | mim | met |
-| Temperature coefficient, box, -40 to 125 C (ppm/C) | 60 | no value | | | tc | missed: at typical the 100 C transient ended with Vref at -0.64 V |
-| Temperature coefficient, resistors with their coefficient (ppm/C) | own 60 | 34.5 | 32.5 | 45.6 | tc_restored | met |
-| Vref sigma, 40 mismatch samples (mV) | 12 | no value | | | mismatch | missed: 2 of 40 samples end with ready low |
-| Vref change for 0 to 1 uA (mV) | 3 | 1.14 | 1.78 | 1.67 | loadreg | met |
-| The same, resistors with their coefficient (mV) | own 3 | 1.13 | 2.25 | 1.29 | loadreg_restored | met |
-| Pre-regulator and core phase margin (deg) | 45 | | | | loop | missed: the start-up at slow_cold, 1 pF, 3.6 V ends with ready low |
-| Output noise, 10 Hz to 100 kHz (uV rms) | | 543 | 465 | 618 | noise | |
-| The same with the resistor bodies' thermal noise (uV rms) | | 563 | 489 | 585 | noise | |
-| Power-down current (nA) | stretch 100 at fast_hot | | | 6.87 | pd | met |
-| Highest rail during start-up (V) | own 1.95 | 1.780 | 1.789 | 1.758 | startup | met |
-| Vref change for a 1.50 to 1.87 V rail step (mV) | own 1 | 0.11 to 0.15 | 0.09 to 0.17 | 0.22 to 0.28 | railstep | met |
-| Ready after a pd release (us) | own 300 | 86.5 to 87.0 | 148.2 to 150.3 | 78.9 to 79.2 | restart | met |
-| Highest rail after a pd release (V) | own 1.95 | 1.780 | 1.789 | 1.758 | restart | met |
-| vdiv at a re-arm (V) | own 1.039 to 1.327 | 1.169 | 1.156 | 1.164 | rearm | met |
-| Ready back after a re-arm (us) | own 300 | 44.1 | 72.8 | 41.0 | rearm | met |
-| Start-up reference clamp, phase margin at 2.1 and 3.6 V (deg) | own 45 | 68.4 to 84.1 | 78.9 to 83.0 | 66.6 to 86.7 | clamp_loop | met |
-| Battery bursts: rail, Vref, ready | own 1.5 to 1.95 V, 12 mV, no fall | | | | burst | not judged: the rows lacked a reason for the bench's own battery levels, now given |
-| Battery ramps of 100 us and 1 ms | own, see signoff/rembar.toml | met | no value | met | ramps | missed at slow_cold |
-| Brown-outs of 20 us and 1 ms | own, see signoff/rembar.toml | no value | no value | met | brownout | missed at typical and slow_cold |
+| Figure | Limit | typical | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| Vref after ready (V) | 1.17 to 1.25 at typical, 1.14 to 1.28 | 1.228 | 1.228 | 1.224 | startup |
+| Ready after the battery ramp starts (us) | 300 | 103.6 | 219.4 | 82.2 | startup |
+| Ready after Vref is within 1% (us) | 0 or more | 32.7 | 69.5 | 36.9 | startup |
+| Divider current after ready, share of before | 0.01 | 2.2e-5 | 6.6e-5 | 1.2e-5 | startup |
+| Rail after ready (V) | 1.6 to 1.9 | 1.790 | 1.790 | 1.782 | startup |
+| Supply current after ready, no load, 3.3 V, 27 C (uA) | 16 | 10.75 | 9.33 | 12.67 | startup |
+| Rail on the start-up reference, 2.1 to 3.6 V battery (V) | 1.5 to 1.95, own 1.85 | 1.705 to 1.746 | 1.689 to 1.738 | 1.664 to 1.722 | startrail |
+| Master bias within 10% (us) | 30 | 13.8 | 21.4 | 8.1 | bias |
+| PSRR at 1 kHz (dB) | -60 | -102.6 | -65.5 | -104.2 | psrr |
+| PSRR at 10 MHz (dB) | -30, stretch -40 | -70.5 | -71.7 | -68.9 | psrr |
+| Worst PSRR, 10 Hz to 100 MHz (dB) | own -30 | -40.6 | -37.7 | -39.5 | psrr |
+| PSRR at 10 kHz, small signal (dB) | | -71.8 | -47.4 | -75.6 | psrr |
+| PSRR at 10 kHz, 50 mV ripple transient (dB) | | -71.8 | -45.8 | -75.6 | ripple |
+| MIM capacitance (pF) | 30 | 23.34 | 26.14 | 20.69 | mim |
+| Temperature coefficient, box, -40 to 125 C (ppm/C) | 60 | 30.2 | 35.1 | 18.9 | tc |
+| The same, resistors with their coefficient (ppm/C) | own 60 | 34.5 | 32.5 | 45.6 | tc_restored |
+| Vref sigma, 40 mismatch samples at typical (mV) | 12 | 5.28 | | | mismatch |
+| Vref change for 0 to 1 uA (mV) | 3 | 1.14 | 1.78 | 1.67 | loadreg |
+| The same, resistors with their coefficient (mV) | own 3 | 1.13 | 2.25 | 1.28 | loadreg_restored |
+| Pre-regulator phase margin (deg) | 45 | 65.9 | 68.2 | 61.5 | loop |
+| Core phase margin (deg) | 45 | 65.8 | 71.1 | 57.4 | loop |
+| Output noise, 10 Hz to 100 kHz (uV rms) | | 542 | 464 | 617 | noise |
+| The same with the resistor bodies' thermal noise (uV rms) | | 562 | 488 | 584 | noise |
+| Power-down current (nA) | stretch 100 at fast_hot | | | 6.24 | pd |
+| Highest rail during start-up (V) | own 1.95 | 1.790 | 1.790 | 1.782 | startup |
+| Vref change for a 1.50 to 1.87 V rail step (mV) | own 1 | 0.11 to 0.15 | 0.09 to 0.17 | 0.22 to 0.28 | railstep |
+| Ready after a pd release (us) | own 300 | 85.9 to 86.1 | 161.8 to 163.0 | 73.8 to 73.9 | restart |
+| Highest rail after a pd release (V) | own 1.95 | 1.790 | 1.790 | 1.782 | restart |
+| Battery bursts: rail (V) | own 1.5 to 1.95 | 1.748 to 1.838 | 1.752 to 1.842 | 1.730 to 1.828 | burst |
+| Battery bursts: largest Vref excursion (mV) | own 12 | 5.74 | 4.77 | 7.70 | burst |
+| Battery bursts: falls of ready | own 0 | 0 | 0 | 0 | burst |
+| Ramps of 100 us and 1 ms: rail with ready high (V) | own 1.5 to 1.95 | 1.701 to 1.791 | 1.696 to 1.790 | 1.693 to 1.783 | ramps |
+| Ramps: Vref error with ready high (%) | own 1 | 0.064 | 0.057 | 0.141 | ramps |
+| Ramps: ready after the battery reaches 2.1 V (us) | own 300 | -10.6 to 90.2 | 69.6 to 199.3 | -14.8 to 63.1 | ramps |
+| Brown-outs of 20 us and 1 ms: highest rail (V) | own 1.95 | 1.790 | 2.046 (missed) | 1.782 | brownout |
+| Brown-outs: rising edges of ready per return | own 1 | 1 | 2 (missed) | 1 | brownout |
+| Brown-outs: Vref error with ready high (%) | own 1 | 0.10 | 17.3 (missed) | 0.17 | brownout |
+| Brown-outs: ready back (us) | own 300 | 60.3 to 74.6 | 22.7 to 136.0 | 45.3 to 61.9 | brownout |
+| vdiv at a re-arm (V) | own 1.039 to 1.327 | 1.170 | 1.167 | 1.163 | rearm |
+| Ready back after a re-arm (us) | own 300 | 44.3 | 78.8 | 37.2 | rearm |
+| Start-up reference clamp, phase margin at 2.1 and 3.6 V (deg) | own 45 | 68.4 to 84.1 | 78.9 to 83.0 | 66.6 to 86.7 | clamp_loop |
 
-The burst rows were met at every corner in the runs that built the cascoded master bias (`signoff sim signoff/rembar.toml burst`): in the four cases the rail stayed within 1.712 to 1.821 V, Vref moved by at most 5.05, 4.27 and 7.02 mV at typical, slow_cold and fast_hot, and ready never fell. Those runs were made while other leaves were still changing, so they are not this table's run.
+A negative ramp time means that ready rose before the battery reached 2.1 V on the slow ramp, with the rail and Vref already in their bands. The brown-out at slow_cold is a fault of the circuit (doc/design_review.rst, DR-20). Every start-up of the whole IP runs with solver steps of at most 0.1 us, and the tc bench starts the IP once at the corner's temperature and then steps the temperature out to each end of the range, so each point is the ready state warmed or cooled from the one before (doc/failures/start-up-step-limit.md, tc-start-up-per-temperature.md).
 
-The core alone is signed off by `signoff run signoff/rembar_core.toml`, which ended in SIGNOFF PASS when it was run by itself in the same clean clone after the CI run (DRC clean in KLayout's deck and Magic's rules, LVS match of 323 devices and 6 ports, and Vref of the core alone 1.2202 to 1.2280 V at its three corners on the extracted netlist; doc/layout.md). The CI run above stopped before that configuration, because make stopped at the first failing one; make now runs every configuration and fails at the end.
+The core alone is signed off by `signoff run signoff/rembar_core.toml`, which ended in SIGNOFF PASS in the same CI run: DRC clean in KLayout's deck and Magic's rules, LVS match, and Vref of the core alone from 1.2202 to 1.2280 V at its three corners on the extracted netlist (doc/layout.md). The same run caught the planted divider fault (faults passed in 199 s), and the project's own tests gave 187 passed and 0 failed. The whole run took 50 minutes on the 8 cores of this machine, 306 CPU-minutes in all, of which the 40 mismatch start-ups took about 72.
 
 ngspice drops the temperature coefficient and the thermal noise of the res_xhigh_po body (doc/kit-res-xhigh-po.md). The locked tc and noise rows run on the kit's model as ngspice runs it, and tc_restored, loadreg_restored and the noise bench's second figure run on a linear copy of the resistor with the kit's coefficients (benches/common/res_xhigh_po_linear.spice). What is not built or not met stands in signoff/pending.
 
@@ -100,7 +108,7 @@ make
 make test
 ```
 
-Runs too long for CI are make targets whose results are kept in records/, failures too: `make crossings` (each block's shortest bench at the crossings of the specification's ranges, `make -j4 crossings` runs four at once), `make startup-mismatch` (the whole IP from the 10 us ramp in 20 fixed-seed mismatch samples at slow_cold and fast_hot), `make ramps-long` (the 10 ms battery ramp) and `make clamp` (the start-up reference alone over the battery range).
+Runs too long for CI are make targets whose results are kept in records/, failures too: `make crossings` (each block's shortest bench at the crossings of the specification's ranges, `make -j4 crossings` runs four at once), `make startup-mismatch` (the whole IP from the 10 us ramp in 20 fixed-seed mismatch samples at slow_cold and fast_hot), `make ramps-long` (the 10 ms battery ramp) and `make clamp` (the start-up reference alone over the battery range). The crossings, the start-up in mismatch and the 10 ms ramp in records/ were run before the present pre-regulator and soft start, and signoff/pending says what they found.
 
 ## Tools
 
