@@ -108,7 +108,7 @@ make
 make test
 ```
 
-Runs too long for CI are make targets whose results are kept in records/, failures too: `make crossings` (each block's shortest bench at the crossings of the specification's ranges, `make -j4 crossings` runs four at once), `make startup-mismatch` (the whole IP from the 10 us ramp in 20 fixed-seed mismatch samples at slow_cold and fast_hot), `make ramps-long` (the 10 ms battery ramp) and `make clamp` (the start-up reference alone over the battery range). The crossings, the start-up in mismatch and the 10 ms ramp in records/ were run before the present pre-regulator and soft start, and signoff/pending says what they found.
+Runs too long for CI are make targets whose results are kept in records/, failures too: `make crossings` (each block's shortest bench at the crossings of the specification's ranges, `make -j4 crossings` runs four at once), `make startup-mismatch` (the whole IP from the 10 us ramp in 20 fixed-seed mismatch samples at slow_cold and fast_hot), `make ramps-long` (the 10 ms battery ramp) and `make clamp` (the start-up reference alone over the battery range). The start-up in mismatch was rerun on commit ef04ae1 (the same command as `make startup-mismatch` with seven runs at once): all 40 samples became ready, from 71.9 to 273.1 us, with Vref from 1.2123 to 1.2382 V and the rail at most 1.864 V, so the slowest slow_cold sample leaves only 27 us to the 300 us limit. The crossings and the 10 ms ramp in records/ were run before the present pre-regulator and soft start, and signoff/pending says what they found.
 
 ## Tools
 
