@@ -2,17 +2,8 @@ Pre-regulator offset unit testbench: fb against vdiv and vref at 1.2 V, each inp
 
 .param vdd=3.3 dvdd=1.8
 
-* master bias stand-in, as in the pre-regulator unit bench
-.subckt biasmirror vbat en out scale=1
-bptat ptat 0 v = 0.05*(temper+273.15)/300.15*v(en)
-xrbias ptat sense 0 sky130_fd_pr__res_xhigh_po w=0.35 l=67.8
-vsense sense 0 0
-fmirror diode 0 vsense {scale}
-xmdiode diode diode vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmout mid diode vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-bcasc casc 0 v = v(vbat)-1.45
-xmcasc out casc mid vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-.ends biasmirror
+* master bias stand-in
+.include ../common/biasmirror.spice
 
 vbat vbat 0 pwl 0 0 10u {vdd}
 ven en 0 pwl 0 0 2u 0 10u 1
@@ -29,7 +20,8 @@ xbias_div vbat en ib_div biasmirror scale=2.5
 xdiv vbat 0 input input vbat low ib_div rail_div rail_div gate_div bound_div rembar_prereg
 rload_div rail_div 0 365k
 
-* The shunt keeps the kit's xhigh_po strings off their false solutions, as in the other benches.
+* A start from an operating point found a false solution of the kit's xhigh_po strings, so the
+* bench starts from zero with 100 Gohm from every node to ground, as the pre-regulator unit bench.
 .option rshunt=1e11
 
 .control

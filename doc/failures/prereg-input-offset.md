@@ -27,6 +27,8 @@ Note that the kit's mismatch model covers the xhigh_po body (4.6% over the squar
 
 ## Results
 
+The figures below come from `signoff sim` runs on commit 9901bac with this change applied, the change that was committed as 7d541b7, and the last paragraph from runs on 7d541b7 itself.
+
 The unit_offset bench runs two copies of the pre-regulator in their loop from a 10 us battery ramp, one on the vref pair and one on the vdiv pair, with both inputs at 1.2 V, and prints fb minus 1.2 V. It has no row and runs with --samples 40.
 
 | Figure, corner | Before | After |

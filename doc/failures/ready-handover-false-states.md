@@ -2,7 +2,7 @@
 
 The soft start now parks vdiv with its two switches on the vdiv side. The 14 Mohm resistor hangs from vref, and while the switches are open its far end (park_mid) simply follows vref through it. The switches' overlap and channel charge now lands on vdiv, with its 1.39 pF, and on park_mid instead of on vref, the top of R1 and R2. Their gates come from two long inverters (W/L 0.42/8) in series. In the level shifters the start_hv driver is now W/L 0.42/8 on both sides, so the edge that reaches every battery-domain switch takes tens of ns (25 ns falling at slow_cold on 2.1 V, 0.2 us rising on 1.6 V), from a driver about 16 times weaker than before. Neither change costs current. The startup bench gives ready at 96.9 us at typical (99.1 us before), 204.2 us at slow_cold and 87.2 us at fast_hot, and restart and rearm at typical are unchanged within 2 us.
 
-With only these two changes, the three decks that ended in false states ran physically to the end:
+In `signoff sim` runs on commit 9901bac with only these two changes applied (committed as 510b4fd), the three decks that ended in false states ran physically to the end:
 
 | Bench and corner | Before | After |
 |---|---|---|
