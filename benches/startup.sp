@@ -28,6 +28,7 @@ let divider = v(xdut.xopen.xstart.divider_top) - v(xdut.xopen.xstart.divider_tap
 let isupply = -i(vbat_source) - i(vdvdd_source)
 let handover = v(xdut.xopen.start_hv) / (v(vbat) + 0.1)
 wrdata startup.dat vref ready vreg divider isupply handover
+wrdata startup_battery.dat v(vbat)
 .endc
 
 .end
