@@ -86,3 +86,11 @@ ramps-long:
 	  $(SIGNOFF) sim $(CONFIG) ramps_long --corner $$corner --out build/ramps_long/$$corner > records/ramps_long-$$corner.txt 2>&1 || exit 1; \
 	done
 	cat records/ramps_long-*.txt
+
+# Plots of doc/datasheet.md from the run folders that signoff leaves; several
+# signoff sim --out folders can be given at once
+DATASHEET_RUNS ?= build/signoff/rembar
+
+.PHONY: datasheet
+datasheet:
+	tclsh scripts/datasheet.tcl -work build/datasheet -plots doc/plots $(DATASHEET_RUNS)
