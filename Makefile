@@ -87,8 +87,7 @@ ramps-long:
 	done
 	cat records/ramps_long-*.txt
 
-# Plots of doc/datasheet.md from the run folders that signoff leaves; several
-# signoff sim --out folders can be given at once
+# Plots of doc/datasheet.md from signoff's run folders, which may be several signoff sim --out folders
 DATASHEET_RUNS ?= build/signoff/rembar
 
 .PHONY: datasheet
