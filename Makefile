@@ -93,3 +93,9 @@ DATASHEET_RUNS ?= build/signoff/rembar
 .PHONY: datasheet
 datasheet:
 	tclsh scripts/datasheet.tcl -work build/datasheet -plots doc/plots $(DATASHEET_RUNS)
+
+# Control logic: the Icarus bench and reset test
+.PHONY: logic
+
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --corner typical --out build/sim/logic
