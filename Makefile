@@ -87,15 +87,18 @@ ramps-long:
 	done
 	cat records/ramps_long-*.txt
 
+# Control logic: the Icarus bench and reset test, and the stock OpenROAD flow
+.PHONY: logic flow
+
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --corner typical --out build/sim/logic
+
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --corner typical --out build/sim/flow
+
 # Plots of doc/datasheet.md from signoff's run folders, which may be several signoff sim --out folders
 DATASHEET_RUNS ?= build/signoff/rembar
 
 .PHONY: datasheet
 datasheet:
 	tclsh scripts/datasheet.tcl -work build/datasheet -plots doc/plots $(DATASHEET_RUNS)
-
-# Control logic: the Icarus bench and reset test
-.PHONY: logic
-
-logic:
-	$(SIGNOFF) sim $(CONFIG) logic --corner typical --out build/sim/logic
