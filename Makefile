@@ -96,6 +96,11 @@ logic:
 flow:
 	$(SIGNOFF) sim $(CONFIG) flow --corner typical --out build/sim/flow
 
+# Battery bursts over 200 radio frames on the model, too long for CI, kept in records/
+.PHONY: burst-train
+burst-train:
+	tclsh scripts/burst_train.tcl
+
 # Plots of doc/datasheet.md from signoff's run folders, which may be several signoff sim --out folders
 DATASHEET_RUNS ?= build/signoff/rembar
 
