@@ -173,7 +173,7 @@ module ctrl_tb;
 
         // Brown-out
         fault_expected = 1'b1;
-        move_battery(1.9);
+        move_battery(1.6);
         #1ms;
         check("brown-out, ready from the IP falls", ready === 1'b0);
         move_battery(3.3);

@@ -42,7 +42,7 @@ Clearing enable takes the sequencer to off, and pd goes high. pd then stays high
 
 ## Verification
 
-The logic bench (benches/logic/ctrl_tb.sv) runs rembar_ctrl around the real-number model rembar_model with the typical parameters, and counts its own failures. It covers the start-up out of reset, enable drops of one and two cycles (no fault may be raised, and pd must never fall while the synchronised ready is high), a 1 ms brown-out with the battery at 1.9 V (both faults must be raised and the IP must become ready again), software clearing each fault bit separately, and a 1.8 V battery on which the IP cannot start (start_fault exactly 8 cycles after pd falls, and ready once the battery returns). The reset test (benches/logic/reset_tb.sv) counts the output bits that are unknown with reset asserted and the clock stopped, with the clock running in reset, and after release, reading every address. scripts/logic.tcl compiles and runs both in Icarus and prints failures and reset_unknowns (`make logic`).
+The logic bench (benches/logic/ctrl_tb.sv) runs rembar_ctrl around the real-number model rembar_model with the typical parameters, and counts its own failures. It covers the start-up out of reset, enable drops of one and two cycles (no fault may be raised, and pd must never fall while the synchronised ready is high), a 1 ms brown-out with the battery at 1.6 V, as in the brown-out bench of the whole IP (both faults must be raised and the IP must become ready again), software clearing each fault bit separately, and a 1.8 V battery on which the IP cannot start (start_fault exactly 8 cycles after pd falls, and ready once the battery returns). The reset test (benches/logic/reset_tb.sv) counts the output bits that are unknown with reset asserted and the clock stopped, with the clock running in reset, and after release, reading every address. scripts/logic.tcl compiles and runs both in Icarus and prints failures and reset_unknowns (`make logic`).
 
 The flow bench (scripts/flow.tcl, `make flow`) takes rembar_ctrl through the stock OpenROAD flow on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners in one run, a 5% derate in flow/constraint.sdc, and timing repair after the clock tree at both corners. It prints the worst setup and hold slack of the two corners and the detailed router's violations. The work folders go to the run folder of signoff, or to build/flow.
 
