@@ -107,3 +107,14 @@ DATASHEET_RUNS ?= build/signoff/rembar
 .PHONY: datasheet
 datasheet:
 	tclsh scripts/datasheet.tcl -work build/datasheet -plots doc/plots $(DATASHEET_RUNS)
+
+# The model's parameters at each corner, copied from the model bench's runs. A missed row
+# is printed but does not stop the copy; a run that writes no parameters does.
+.PHONY: model-params
+model-params: layout
+	mkdir -p model/params
+	for corner in typical slow_cold fast_hot; do \
+	  rm -rf build/sim/model-$$corner; \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/sim/model-$$corner; \
+	  cp build/sim/model-$$corner/spec/model/$$corner/params.txt model/params/$$corner.txt || exit 1; \
+	done

@@ -138,8 +138,8 @@ proc model::sections_error {frequencies levels gain sections} {
 
 # Rejection from the battery as a dc term and two zero-pole sections, fitted to
 # the magnitude up to the highest frequency given. The dc term takes the sign
-# of the real part at the lowest frequency. One section is placed on a grid of
-# half decades, then both sections are refined a coordinate at a time. Returns
+# of the real part at the lowest frequency. Each section in turn is placed on
+# a grid of half decades, then both are refined a coordinate at a time. Returns
 # the dc term, {z1 p1 z2 p2} in Hz and the rms misfit in dB.
 proc model::pole_zero {frequencies real imaginary highest} {
     set used {}
@@ -157,17 +157,20 @@ proc model::pole_zero {frequencies real imaginary highest} {
     set gain [lindex $levels 0]
     set low [expr {log10([lindex $used 0])}]
     set high [expr {log10([lindex $used end]) + 1}]
-    set best {}
-    for {set log_zero $low} {$log_zero <= $high} {set log_zero [expr {$log_zero + 0.5}]} {
-        for {set log_pole $low} {$log_pole <= $high} {set log_pole [expr {$log_pole + 0.5}]} {
-            set sections [list $log_zero $log_pole $high $high]
-            set error [sections_error $used $levels $gain $sections]
-            if {$best eq "" || $error < [lindex $best 0]} {
-                set best [list $error $sections]
+    set sections [list $high $high $high $high]
+    foreach first {0 2} {
+        set best {}
+        for {set log_zero $low} {$log_zero <= $high} {set log_zero [expr {$log_zero + 0.5}]} {
+            for {set log_pole $low} {$log_pole <= $high} {set log_pole [expr {$log_pole + 0.5}]} {
+                set trial [lreplace $sections $first [expr {$first + 1}] $log_zero $log_pole]
+                set error [sections_error $used $levels $gain $trial]
+                if {$best eq "" || $error < [lindex $best 0]} {
+                    set best [list $error $trial]
+                }
             }
         }
+        lassign $best error sections
     }
-    lassign $best error sections
     for {set step 0.5} {$step >= 0.005} {set step [expr {$step / 2}]} {
         set moved 1
         while {$moved} {
@@ -379,11 +382,11 @@ proc model::sweep_axis {table} {
 }
 
 # The pre-regulator alone after the hand-over, on an ideal Vref
-proc model::prereg_fit {folder netlist header state vref rail load} {
+proc model::prereg_fit {folder netlist header state vref rail load battery} {
     lassign [block_deck prereg] circuit control
     set nodesets [nodesets $state {xdut.xopen.xpre. xpre. xdut.xopen.xbias. xbias. xdut.vreg vreg xdut.xopen.pass_gate pass_gate xdut.xopen.drive_bound drive_bound}]
     ready::write [file join $folder prereg.sp] [list "* model: pre-regulator alone" ".include \"$netlist\"" {*}$circuit {*}$nodesets \
-        ".include \"$header\"" ".param vref_level=$vref rail_load=[expr {$rail / $load}]" .control {*}$control .endc .end]
+        ".include \"$header\"" ".param battery=$battery vref_level=$vref rail_load=[expr {$rail / $load}]" .control {*}$control .endc .end]
     ready::simulate $folder prereg
     variable rail_batteries
     return [rail_fit $rail_batteries [on_ramp [measure::read_table [file join $folder prereg.dat]] v(vreg) $rail_batteries]]
@@ -404,6 +407,9 @@ proc model::rail_fit {batteries rails} {
             lappend regulated_x $battery
             lappend regulated_y $rail
         }
+    }
+    if {[tcl::mathfunc::max {*}$regulated_y] < 1.0} {
+        error "the rail stays under 1 V, so the pre-regulator did not start"
     }
     set line [slope $regulated_x $regulated_y]
     set mean_x [expr {[tcl::mathop::+ {*}$regulated_x] / double([llength $regulated_x])}]
@@ -454,7 +460,9 @@ proc model::ready_fit {folder common corner state dvdd} {
         lappend real [expr {($a * $c + $b * $d) / $size}]
         lappend imaginary [expr {($b * $c - $a * $d) / $size}]
     }
-    lassign [pole_zero $frequency $real $imaginary 1e6] dc sections misfit
+    # Fitted up to the peak of the rejection near 300 kHz, above which the
+    # sections stay flat where the IP's rejection falls again
+    lassign [pole_zero $frequency $real $imaginary 3e5] dc sections misfit
     lassign $sections zero1 pole1 zero2 pole2
     set pd [measure::read_table [file join $folder ready_pd.dat]]
     lassign [figures::columns $pd time vref vreg ibattery] time vref vreg ibattery
@@ -485,22 +493,13 @@ proc model::whole_points {folder common corner state} {
         foreach point $chain {
             lassign $point degrees battery
             set name [format "point_%+g_%g" $degrees $battery]
-            set initial {}
-            dict for {node value} $voltages {
-                lappend initial ".ic v($node)=$value"
-            }
-            ready::write [file join $folder $name.sp] [list "* model: ready state at $degrees C and $battery V" {*}$common {*}$initial {*}$corner \
-                ".param vdd=$battery" .control "alterparam settled = 1" reset "option temp = $degrees" {*}$control .endc .end]
-            file delete -force [file join $folder step.dat] [file join $folder step.ic]
-            ready::simulate $folder $name
-            file rename -force [file join $folder step.dat] [file join $folder $name.dat]
-            file rename -force [file join $folder step.ic] [file join $folder $name.ic]
-            lassign [ready::settled_step [file join $folder $name.dat]] vref ready start_hv
+            lassign [ready::step $folder $name "model: ready state at $degrees C and $battery V" \
+                $common $corner $control $voltages $degrees [list ".param vdd=$battery"]] settled voltages
+            lassign $settled vref ready start_hv
             if {$ready < $figures::ready_level || $start_hv > 0.5} {
                 error "$name left the ready state (ready $ready V, start_hv $start_hv V)"
             }
             lappend found [list $degrees $battery $vref]
-            set voltages [ready::node_voltages [file join $folder $name.ic]]
         }
     }
     return $found
@@ -614,7 +613,7 @@ proc model::run {folder header netlist} {
     dict set start current_start [measure::average $time $ibattery $rail_up [expr {$rail_up + 10e-6}]]
 
     set core [core_fit $folder $netlist $header $state [dict get $start vreg] $vdd]
-    set prereg [prereg_fit $folder $netlist $header $state [dict get $start vref] [dict get $start vreg] [dict get $core rail_current]]
+    set prereg [prereg_fit $folder $netlist $header $state [dict get $start vref] [dict get $start vreg] [dict get $core rail_current] $vdd]
     set ready [ready_fit $folder $common $corner $state $dvdd]
     set parameters [parameters $start $core $prereg $ready $state $vdd]
     set path [file join $folder params.txt]

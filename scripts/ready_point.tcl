@@ -218,23 +218,31 @@ proc ready::temperature_steps {folder header netlist {suffix ""}} {
     foreach chain [list [list $start {*}$hot] $cold] {
         set voltages $state
         foreach degrees $chain {
-            set name [format "step_%+g" $degrees]
-            set initial {}
-            dict for {node value} $voltages {
-                lappend initial ".ic v($node)=$value"
-            }
-            write [file join $folder $name.sp] [list "* tc: ready state at $degrees C" {*}$common {*}$initial {*}$corner \
-                .control "alterparam settled = 1" reset "option temp = $degrees" {*}$control .endc .end]
-            file delete -force [file join $folder step.dat] [file join $folder step.ic]
-            simulate $folder $name
-            file rename -force [file join $folder step.dat] [file join $folder $name.dat]
-            file rename -force [file join $folder step.ic] [file join $folder $name.ic]
-            lappend rows [list $degrees {*}[settled_step [file join $folder $name.dat]]]
-            set voltages [node_voltages [file join $folder $name.ic]]
+            lassign [step $folder [format "step_%+g" $degrees] "tc: ready state at $degrees C" \
+                $common $corner $control $voltages $degrees] found voltages
+            lappend rows [list $degrees {*}$found]
         }
     }
     measure::write_table [file join $folder tc.dat] {temperature vref ready start_hv stage1} [lsort -real -index 0 $rows]
     figures::tc $folder $suffix
+}
+
+# One run of tc.sp's control from the node voltages of the run before, at its
+# own temperature with the supplies held, and with any lines given in extra
+# after the corner's (a battery of its own, for example). Returns what
+# settled_step reads and the node voltages at the end.
+proc ready::step {folder name title common corner control voltages degrees {extra {}}} {
+    set initial {}
+    dict for {node value} $voltages {
+        lappend initial ".ic v($node)=$value"
+    }
+    write [file join $folder $name.sp] [list "* $title" {*}$common {*}$initial {*}$corner {*}$extra \
+        .control "alterparam settled = 1" reset "option temp = $degrees" {*}$control .endc .end]
+    file delete -force [file join $folder step.dat] [file join $folder step.ic]
+    simulate $folder $name
+    file rename -force [file join $folder step.dat] [file join $folder $name.dat]
+    file rename -force [file join $folder step.ic] [file join $folder $name.ic]
+    return [list [settled_step [file join $folder $name.dat]] [node_voltages [file join $folder $name.ic]]]
 }
 
 # The end of one step in temperature: Vref, ready, start_hv and the first

@@ -65,6 +65,7 @@ set rail [model_eval model::rail_fit {1.6 1.85 2.1 2.35 2.6 3.6} {1.5 1.75 1.79 
 test model.rail_line {dict get $rail line} 0.002 1e-6
 test model.rail_dropout {dict get $rail dropout} 0.1 1e-9
 test_error model.rail_false_point {model_eval model::rail_fit {1.6 2.1 2.6} {2.7 1.79 1.791}} "*false operating point*"
+test_error model.rail_off {model_eval model::rail_fit {1.6 2.1 2.6} {0.002 0.003 0.004}} "*did not start*"
 test_error model.rail_no_dropout {model_eval model::rail_fit {2.1 2.6 3.6} {1.79 1.791 1.793}} "*never takes*dropout*"
 
 # A battery up from 3.3 to 3.6 V and down to 1.6 V, read where it falls through
@@ -100,6 +101,9 @@ test model.timing_threshold {dict get $timings detector_threshold} 1.0462 0.002
 test model.timing_delay {dict get $timings detector_delay} 40e-6 0.3e-6
 test model.timing_ready {dict get $timings ready_delay} 5e-6 0.3e-6
 test model.timing_total {dict get $timings t_ready_us} 90.0 0.3
+# With the comparator's edge after the arming edge, the arming edge sets the
+# threshold. Vref is 1.1431 V there, over 95% of its 1.2 V, so 1.14 V is kept.
+test model.timing_above_late {dict get [start_timings model_start_above_late] detector_threshold} 1.14 1e-6
 test_error model.timing_no_ready {start_timings model_start_no_ready} "*ready never rose*"
 test_error model.timing_ready_early {start_timings model_start_ready_early} "*before the hand-over*"
 test_error model.timing_rail_lost {

@@ -22,7 +22,7 @@ iload_source vref 0 dc 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) i(vrail)
+save v(vref) v(vbat) i(vrail)
 op
 let rail_current = -i(vrail)
 echo "rail_current = $&rail_current"
