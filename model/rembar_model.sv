@@ -152,7 +152,7 @@ module rembar_model (
         vref_decay_tau = value_of("vref_decay_tau");
         dvdd_present = value_of("dvdd_present");
         if (vref_tau <= 0 || rail_decay_tau <= 0 || vref_decay_tau <= 0 || psrr_zero1_hz <= 0 || psrr_pole1_hz <= 0 || psrr_zero2_hz <= 0 || psrr_pole2_hz <= 0)
-            $fatal(1, "rembar_model: time constants and the rejection's zero and pole must be above zero");
+            $fatal(1, "rembar_model: time constants and the rejection's zeros and poles must be above zero");
         loaded = 1;
     end
 

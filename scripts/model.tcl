@@ -7,14 +7,13 @@ source [file join [file dirname [info script]] ready_point.tcl]
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable start_up "tran 0.25u 400u 0 0.1u uic"
-    variable ramp 10e-6
     variable fit_temperatures {-40 -20 0 25 50 75 100 125}
     # Comparison points (C, V), off the fit's temperatures and its 0.25 V battery grid.
     # Neighbours differ by at most 30 C and 0.5 V, so that each step settles in one run.
     variable points {{-30 2.2} {-10 2.45} {10 2.7} {40 2.95} {60 3.2} {90 3.45} {115 2.95}}
     variable order 4
-    # Batteries read on the block benches' falling ramps, the last two in dropout
+    # Levels read on the block benches' falling ramps, the pre-regulator's last two in dropout
+    variable core_rails {1.85 1.8 1.75 1.7 1.65}
     variable core_batteries {3.5 3.25 3.0 2.75 2.5 2.25}
     variable rail_batteries {3.5 3.25 3.0 2.75 2.5 2.25 2.0 1.75}
     # Icarus run of the model after the 10 us ramp
@@ -328,7 +327,7 @@ proc model::environment {name} {
 
 # The whole IP from the 10 us battery ramp into the ready state
 proc model::whole_start {folder common corner} {
-    variable start_up
+    set start_up $ready::start_up
     ready::write [file join $folder start.sp] [list "* model: whole IP from the battery ramp" {*}$common {*}$corner \
         .control "set wr_singlescale" "set wr_vecnames" \
         "save v(vref) v(ready) v(xdut.vreg) v(vbat) v(xdut.xopen.xready.above) v(xdut.xopen.xready.arm) v(xdut.xopen.handover) i(vbat_source)" \
@@ -359,21 +358,21 @@ proc model::core_fit {folder netlist header state rail battery} {
     }
     set x [lmap degrees $fit_temperatures {expr {($degrees - 27.0) / 100.0}}]
     set found [dict create temperatures $fit_temperatures vrefs $vrefs x $x rail_current [echoed $text rail_current]]
-    foreach {name file} {rail core_rail.dat load core_load.dat} {
-        set table [measure::read_table [file join $folder $file]]
-        dict set found $name [slope [sweep_axis $table] [measure::column $table v(vref)]]
-    }
+    set table [measure::read_table [file join $folder core_load.dat]]
+    dict set found load [slope [sweep_axis $table] [measure::column $table v(vref)]]
+    variable core_rails
     variable core_batteries
-    set table [measure::read_table [file join $folder core_battery.dat]]
-    dict set found battery [slope $core_batteries [on_ramp $table v(vref) $core_batteries]]
+    set table [measure::read_table [file join $folder core_ramps.dat]]
+    dict set found rail [slope $core_rails [on_ramp $table v(vreg) v(vref) $core_rails]]
+    dict set found battery [slope $core_batteries [on_ramp $table v(vbat) v(vref) $core_batteries]]
     return $found
 }
 
-# A column read where the battery falls through each level, after its top
-proc model::on_ramp {table name batteries} {
-    lassign [figures::columns $table time v(vbat) $name] time battery values
-    set top [lindex $time [lsearch -exact $battery [tcl::mathfunc::max {*}$battery]]]
-    return [lmap level $batteries {measure::at $time $values [measure::first_cross $time $battery $level fall $top]}]
+# A column read where a swept column falls through each level, after its top
+proc model::on_ramp {table swept name levels} {
+    lassign [figures::columns $table time $swept $name] time sweep values
+    set top [lindex $time [lsearch -exact $sweep [tcl::mathfunc::max {*}$sweep]]]
+    return [lmap level $levels {measure::at $time $values [measure::first_cross $time $sweep $level fall $top]}]
 }
 
 # The sweep's axis is the first column, whatever ngspice named it
@@ -389,7 +388,7 @@ proc model::prereg_fit {folder netlist header state vref rail load battery} {
         ".include \"$header\"" ".param battery=$battery vref_level=$vref rail_load=[expr {$rail / $load}]" .control {*}$control .endc .end]
     ready::simulate $folder prereg
     variable rail_batteries
-    return [rail_fit $rail_batteries [on_ramp [measure::read_table [file join $folder prereg.dat]] v(vreg) $rail_batteries]]
+    return [rail_fit $rail_batteries [on_ramp [measure::read_table [file join $folder prereg.dat]] v(vbat) v(vreg) $rail_batteries]]
 }
 
 # Line slope over the battery range, the rail at a battery, and the dropout
@@ -473,9 +472,8 @@ proc model::ready_fit {folder common corner state dvdd} {
 
 # Steps from the ready state to each comparison point, as the tc bench steps in
 # temperature, with the battery moved as well. Returns {degrees battery vref}.
-proc model::whole_points {folder common corner state} {
+proc model::whole_points {folder common corner control state} {
     variable points
-    variable root
     set start [ready::corner_temperature]
     set hot {}
     set cold {}
@@ -486,7 +484,6 @@ proc model::whole_points {folder common corner state} {
             set cold [linsert $cold 0 $point]
         }
     }
-    lassign [ready::split_deck [ready::flatten [file join $root benches tc.sp]]] circuit control
     set found {}
     foreach chain [list $hot $cold] {
         set voltages $state
@@ -600,12 +597,20 @@ proc model::run {folder header netlist} {
     variable root
     set vdd [environment VDD]
     set dvdd [environment DVDD]
-    lassign [ready::split_deck [ready::flatten [file join $root benches tc.sp]]] circuit
+    lassign [ready::split_deck [ready::flatten [file join $root benches tc.sp]]] circuit control
     set common [list ".include \"$netlist\"" {*}$circuit]
     set corner [list ".include \"$header\""]
 
     lassign [whole_start $folder $common $corner] state table
+    # A late ready leaves the rail still rising at the end of the start-up, and
+    # an operating point from there failed to converge, so the ready state
+    # first settles for one step of the tc bench with the supplies held.
+    lassign [ready::step $folder settle "model: ready state at the corner" $common $corner $control $state [ready::corner_temperature]] settled state
+    if {[lindex $settled 1] < $figures::ready_level} {
+        error "ready fell while the ready state settled"
+    }
     set start [timings $table [battery_ratio $state] [rail_lost $state]]
+    dict set start vref [lindex $settled 0]
     lassign [figures::columns $table time ibattery] time ibattery
     set end [lindex $time end]
     dict set start current_ready [measure::average $time $ibattery [expr {$end - $figures::window}] $end]
@@ -620,7 +625,7 @@ proc model::run {folder header netlist} {
     set name [environment_name]
     write_parameters $path $parameters "Generated by signoff sim signoff/rembar.toml model --corner $name, copied by make model-params"
 
-    set whole [whole_points $folder $common $corner $state]
+    set whole [whole_points $folder $common $corner $control $state]
     set program [compile $folder]
     set worst 0.0
     foreach point $whole {

@@ -71,8 +71,8 @@ test_error model.rail_no_dropout {model_eval model::rail_fit {2.1 2.6 3.6} {1.79
 # A battery up from 3.3 to 3.6 V and down to 1.6 V, read where it falls through
 # 3.5 and 2.0 V; a ramp that never reaches a level fails
 set ramp [dict create time {0 10 20 30 40} v(vbat) {3.3 3.6 3.6 2.6 1.6} v(vreg) {0 1 2 3 4}]
-test model.on_ramp {model_eval model::on_ramp $ramp v(vreg) {3.5 2.0}} {2.1 3.6}
-test_error model.on_ramp_short {model_eval model::on_ramp $ramp v(vreg) {1.5}} "*never falls*"
+test model.on_ramp {model_eval model::on_ramp $ramp v(vbat) v(vreg) {3.5 2.0}} {2.1 3.6}
+test_error model.on_ramp_short {model_eval model::on_ramp $ramp v(vbat) v(vreg) {1.5}} "*never falls*"
 
 # A decay from 1.8 V towards zero and a rise to 1.2 V, each with a 5 us time constant from 2 us
 set times {}

@@ -44,9 +44,10 @@ The model bench (`signoff sim signoff/rembar.toml model --corner NAME`, scripts/
 | Parameters | Fitted from |
 |---|---|
 | vref_c0 to vref_c4 | The core alone on its master bias at the IP's rail, operating points at -40, -20, 0, 25, 50, 75, 100 and 125 C, least squares in x |
-| vref_rail, vref_load | The same bench, dc sweeps of the rail (1.6 to 1.9 V) and of the load (0 to 1 uA) |
-| vref_battery | The same bench, a slow battery ramp from 3.6 to 2.1 V read at 3.5, 3.25 down to 2.25 V |
-| vref_offset | The whole IP's Vref at the corner less the core's fit there |
+| vref_load | The same bench, a dc sweep of the load from 0 to 1 uA |
+| vref_rail | The same bench, a rail ramp from 1.9 to 1.6 V at 3 mV/us read at 1.85, 1.8 down to 1.65 V |
+| vref_battery | The same bench, a battery ramp from 3.6 to 2.1 V at 4 mV/us read at 3.5, 3.25 down to 2.25 V |
+| vref_offset | The whole IP's settled Vref at the corner less the core's fit there |
 | rail_ratio, rail_line, rail_dropout | The pre-regulator alone on an ideal Vref, a slow battery ramp from 3.6 to 1.6 V read at 3.5, 3.25 down to 1.75 V |
 | Start-up times, detector_threshold | The whole IP from the 10 us battery ramp |
 | battery_ratio, rail_good_ratio, rail_lost | The detector's tap voltages in the IP's ready state |
