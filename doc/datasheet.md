@@ -144,6 +144,21 @@ Setting pd high turns every block off, discharges the rail and the delay capacit
 
 Note that the SoC should treat Vref as valid only while ready is high. Vref is within its band well before ready, but the rail is not regulated on Vref until ready rises.
 
+## Control logic
+
+rembar_ctrl (rtl/rembar_ctrl.sv) is the synthesisable logic that the SoC puts beside the IP in its always-on domain, on the 32.768 kHz clock. It drives pd from an enable bit, brings ready back through a two-flop synchroniser, and raises sticky faults when the IP does not start within a programmed number of cycles or loses ready while it should be running. Reset leaves enable set, so the reference starts while the SoC is still held in reset. After enable is cleared, pd stays high until the synchronised ready is low, and only then is a new enable honoured, so a short enable drop restarts the IP cleanly and never raises a false fault. The registers sit on a simple bus with one write strobe and a combinational read.
+
+| Address | Name | Bits | Access | Reset | Description |
+|---|---|---|---|---|---|
+| 0 | CONTROL | 0 enable | read, write | 1 | The IP runs while enable is set |
+| 1 | TIMEOUT | 15:0 cycles | read, write | 16 (488 us) | Cycles from pd falling until ready must be seen, 0 turns the check off |
+| 2 | STATUS | 0 ready | read only | 0 | Synchronised ready |
+| 2 | STATUS | 1 start_fault | read, write 1 to clear | 0 | Ready was not seen within TIMEOUT cycles |
+| 2 | STATUS | 2 drop_fault | read, write 1 to clear | 0 | Ready fell while the IP was running with enable set |
+| 2 | STATUS | 3 pd | read only | 0 | Present state of the pd pin |
+
+The fault output is the OR of the two fault bits, for an interrupt. A brown-out longer than TIMEOUT raises both faults, and the IP becomes ready again by itself when the battery returns. Control logic (doc/control_logic.md) gives the pins, the sequencer and its verification.
+
 ## Typical performance
 
 The plots below come from single-bench runs made with `signoff sim signoff/rembar.toml BENCH --corner CORNER --out build/sim/BENCH-CORNER`, not from the CI run of the tables above. Like every bench of signoff/rembar.toml, they simulate the extracted bandgap core (capacitance only) with the other leaves as schematics. The figures these runs printed agree with the tables above, and the largest difference is in PSRR at 10 MHz at typical (-70.447 dB here against -70.5 dB). `make datasheet DATASHEET_RUNS="..."` redraws them from any such run folders, and plain `make datasheet` redraws them from the folder that `signoff run signoff/rembar.toml` leaves.
@@ -178,10 +193,16 @@ The bandgap core (rembar_core) is the only drawn block so far. It measures 430.7
 | Top levels | netlist/rembar.spice, netlist/rembar_open.spice (loops brought out) | hand-written |
 | Layout of the core | layout/rembar_core.tcl, which builds build/layout/rembar_core.gds (`make layout`) | DRC clean and LVS matched |
 | Extracted core, capacitance only | `signoff extract signoff/rembar_core.toml rembar_core` | used by every bench |
-| Real-number model (rembar_model) | | not built yet |
-| Control logic (rembar_ctrl) | | not built yet |
+| Real-number model (rembar_model) | model/rembar_model.sv, parameters in model/params/ | generated per corner by the model bench |
+| Control logic (rembar_ctrl) | rtl/rembar_ctrl.sv, flow/ for the stock OpenROAD flow on sky130hd | synthesisable SystemVerilog, checked in Icarus around the model |
 
 The GDS and the extracted netlist are built from the script and are not kept in the repository.
+
+## Real-number model
+
+rembar_model (model/rembar_model.sv) stands in for the IP in the SoC's logic simulation. It has the IP's pins, with vbat, dvdd, vss and vref as real values, and runs in Icarus Verilog with `iverilog -g2012`. Its Vref follows a fitted polynomial in temperature with its rail, battery and load sensitivities, its battery rejection is two zero-pole sections fitted to the AC response, and it runs the start-up sequence, the drop of ready on a brown-out and the restart through the soft start. The parameters of each corner are written by the model bench from block simulations at that corner, and model/params/ holds the generated copies for typical, slow_cold and fast_hot, which a bench passes as `+rembar_params=FILE`. Real-number model (doc/model.md) gives the equations, the fit and the limits.
+
+The model bench compares the model with the whole IP's transistors at seven temperatures and battery voltages that the fit did not use. In `signoff sim signoff/rembar.toml model` runs at each corner on commit b8e293f, the largest difference in Vref was 0.087 mV at typical, 0.068 mV at slow_cold and 0.37 mV at fast_hot, against a limit of 1.5 mV. The model's Vref at 27 C was 1.2279, 1.2288 and 1.2272 V, and its ready time after the 10 us ramp 103.7, 216.6 and 78.3 us, where the transistors gave 103.6, 216.6 and 82.1 us.
 
 ## Limitations
 
