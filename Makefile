@@ -78,14 +78,17 @@ layout-png: layout
 	klayout -zz -r layout/rembar_core_png.py -rd gds=build/layout/rembar_core.gds \
 	  -rd png=doc/rembar_core_layout.png -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-# The 10 ms battery ramp, longer than a bench may run, at every corner
+# The 10 ms battery ramp, longer than a bench may run, at every corner; make -j3 ramps-long
+# runs the three at once, and a failed run is kept with its exit status
+RAMPS_LONG_RECORDS := $(foreach corner,typical slow_cold fast_hot,records/ramps_long-$(corner).txt)
+
 .PHONY: ramps-long
-ramps-long:
+ramps-long: $(RAMPS_LONG_RECORDS)
+	cat $(RAMPS_LONG_RECORDS)
+
+records/ramps_long-%.txt: FORCE
 	mkdir -p records
-	for corner in typical slow_cold fast_hot; do \
-	  $(SIGNOFF) sim $(CONFIG) ramps_long --corner $$corner --out build/ramps_long/$$corner > records/ramps_long-$$corner.txt 2>&1 || exit 1; \
-	done
-	cat records/ramps_long-*.txt
+	$(SIGNOFF) sim $(CONFIG) ramps_long --corner $* --out build/ramps_long/$* > $@ 2>&1; echo "exit status $$?" >> $@
 
 # Control logic: the Icarus bench and reset test, and the stock OpenROAD flow
 .PHONY: logic flow

@@ -26,7 +26,8 @@ xdut vbat dvdd 0 pd ready vref rembar
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(ready) v(xdut.vreg) v(battery)
-tran 2u 10.4m uic
+* Steps of at most 0.1 us, as on every start-up of the whole IP
+tran 2u 10.4m 0 0.1u uic
 let vref = v(vref)
 let ready = v(ready)
 let vreg = v(xdut.vreg)
