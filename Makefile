@@ -79,14 +79,14 @@ layout-png: layout
 	  -rd png=doc/rembar_core_layout.png -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # The 10 ms battery ramp, longer than a bench may run, at every corner; make -j3 ramps-long
-# runs the three at once, and a failed run is kept with its exit status
+# runs the three at once on the drawn core, and a failed run is kept with its exit status
 RAMPS_LONG_RECORDS := $(foreach corner,typical slow_cold fast_hot,records/ramps_long-$(corner).txt)
 
 .PHONY: ramps-long
 ramps-long: $(RAMPS_LONG_RECORDS)
 	cat $(RAMPS_LONG_RECORDS)
 
-records/ramps_long-%.txt: FORCE
+records/ramps_long-%.txt: layout FORCE
 	mkdir -p records
 	$(SIGNOFF) sim $(CONFIG) ramps_long --corner $* --out build/ramps_long/$* > $@ 2>&1; echo "exit status $$?" >> $@
 

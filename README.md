@@ -26,7 +26,7 @@ The SoC drives pd and watches ready through the control logic rembar_ctrl (rtl/)
 
 ## Results
 
-Every figure below was printed by one run of `bash .ci/run` on a clean clone of commit ef04ae1 with an empty HOME (`signoff run signoff/rembar.toml` inside it). typical is tt, 3.3 V, 27 C; slow_cold is ss, 2.1 V, -40 C with high resistors and capacitors; fast_hot is ff, 3.6 V, 125 C with low ones. Every bench simulates the extracted bandgap core (capacitance only) with the other leaves as schematics. Where a bench prints several cases, the range is shown. The project's own rows are marked "own". That run ended in SIGNOFF OPEN: every row is met at every corner except the brown-out at slow_cold and the six rows of the model, logic and flow, which are not built, and all of those stand in signoff/pending.
+Every figure below was printed by one run of `bash .ci/run` on a clean clone of commit b2bf3f3 with an empty HOME (`signoff run signoff/rembar.toml` inside it). typical is tt, 3.3 V, 27 C; slow_cold is ss, 2.1 V, -40 C with high resistors and capacitors; fast_hot is ff, 3.6 V, 125 C with low ones. Every bench simulates the extracted bandgap core (capacitance only) with the other leaves as schematics. Where a bench prints several cases, the range is shown. The project's own rows are marked "own". That run ended in SIGNOFF OPEN with 51 of 55 items met: every row is met at every corner except the four rows of the brown-out at slow_cold, which stand in signoff/pending.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -71,10 +71,18 @@ Every figure below was printed by one run of `bash .ci/run` on a clean clone of 
 | vdiv at a re-arm (V) | own 1.039 to 1.327 | 1.170 | 1.167 | 1.163 | rearm |
 | Ready back after a re-arm (us) | own 300 | 44.3 | 78.8 | 37.2 | rearm |
 | Start-up reference clamp, phase margin at 2.1 and 3.6 V (deg) | own 45 | 68.4 to 84.1 | 78.9 to 83.0 | 66.6 to 86.7 | clamp_loop |
+| Model against transistors, largest Vref difference (mV) | 1.5 | 0.087 | 0.068 | 0.373 | model |
+| Model Vref at 27 C, 3.3 V, no load (V) | own 1.14 to 1.28 | 1.2279 | 1.2288 | 1.2272 | model |
+| Model ready after the 10 us battery ramp (us) | own 300 | 103.7 | 216.6 | 78.3 | model |
+| Control logic bench around the model, failures | 0 | 0 | | | logic |
+| Control logic outputs unknown after reset | 0 | 0 | | | logic |
+| Control logic setup slack, slow and fast Liberty corners, 5% derate (ns) | 0 or more | 18307 | | | flow |
+| Control logic hold slack, the same (ns) | 0 or more | 0.2065 | | | flow |
+| Control logic detailed routing violations | 0 | 0 | | | flow |
 
 A negative ramp time means that ready rose before the battery reached 2.1 V on the slow ramp, with the rail and Vref already in their bands. The brown-out at slow_cold is a fault of the circuit (doc/design_review.rst, DR-20). Every start-up of the whole IP runs with solver steps of at most 0.1 us, and the tc bench starts the IP once at the corner's temperature and then steps the temperature out to each end of the range, so each point is the ready state warmed or cooled from the one before (doc/failures/start-up-step-limit.md, tc-start-up-per-temperature.md).
 
-The core alone is signed off by `signoff run signoff/rembar_core.toml`, which ended in SIGNOFF PASS in the same CI run: DRC clean in KLayout's deck and Magic's rules, LVS match, and Vref of the core alone from 1.2202 to 1.2280 V at its three corners on the extracted netlist (doc/layout.md). The same run caught the planted divider fault (faults passed in 199 s), and the project's own tests gave 187 passed and 0 failed. The whole run took 50 minutes on the 8 cores of this machine, 306 CPU-minutes in all, of which the 40 mismatch start-ups took about 72.
+The logic and flow benches have no transistor corner: the logic bench and reset test run rembar_ctrl around the model in Icarus, and the flow times the slow and fast Liberty corners of sky130hd in one run, so their figures stand in the typical column. The core alone is signed off by `signoff run signoff/rembar_core.toml`, which ended in SIGNOFF PASS in the same CI run: DRC clean in KLayout's deck and Magic's rules, LVS match, and Vref of the core alone from 1.2202 to 1.2280 V at its three corners on the extracted netlist (doc/layout.md). The same run caught the four planted faults: a slipped digit in the pre-regulator's divider (caught by rail_ready), control logic that honours a new enable before ready has fallen (logic_bench), and the ready detector's delay capacitor drawn five times too large (model_ready_time at slow_cold), 3 of 3 in 267 s; and the drawn core's mirror cells abutted under the tap spacing (DRC), 1 of 1. The project's own tests gave 304 passed and 0 failed. The spec stage took 2374 s, and the whole run 45 minutes on the 8 cores of this machine while the three 10 ms ramps of records/ ran beside it.
 
 ngspice drops the temperature coefficient and the thermal noise of the res_xhigh_po body (doc/kit-res-xhigh-po.md). The locked tc and noise rows run on the kit's model as ngspice runs it, and tc_restored, loadreg_restored and the noise bench's second figure run on a linear copy of the resistor with the kit's coefficients (benches/common/res_xhigh_po_linear.spice). What is not built or not met stands in signoff/pending.
 
@@ -113,7 +121,7 @@ make
 make test
 ```
 
-Runs too long for CI are make targets whose results are kept in records/, failures too: `make crossings` (each block's shortest bench at the crossings of the specification's ranges, `make -j4 crossings` runs four at once), `make startup-mismatch` (the whole IP from the 10 us ramp in 20 fixed-seed mismatch samples at slow_cold and fast_hot), `make ramps-long` (the 10 ms battery ramp) `make clamp` (the start-up reference alone over the battery range) and `make burst-train` (the real-number model through 200 radio frames of battery bursts, records/burst-train.txt). `make logic`, `make flow` and `make datasheet` run the logic bench, the OpenROAD flow and the datasheet's plots on their own. The start-up in mismatch was rerun on commit ef04ae1 (the same command as `make startup-mismatch` with seven runs at once): all 40 samples became ready, from 71.9 to 273.1 us, with Vref from 1.2123 to 1.2382 V and the rail at most 1.864 V, so the slowest slow_cold sample leaves only 27 us to the 300 us limit. The crossings and the 10 ms ramp in records/ were run before the present pre-regulator and soft start, and signoff/pending says what they found.
+Runs too long for CI are make targets whose results are kept in records/, failures too: `make crossings` (each block's shortest bench at the crossings of the specification's ranges, `make -j4 crossings` runs four at once), `make startup-mismatch` (the whole IP from the 10 us ramp in 20 fixed-seed mismatch samples at slow_cold and fast_hot), `make ramps-long` (the 10 ms battery ramp at the three corners, `make -j3 ramps-long` runs them at once), `make clamp` (the start-up reference alone over the battery range) and `make burst-train` (the real-number model through 200 radio frames of battery bursts, records/burst-train.txt). `make logic`, `make flow` and `make datasheet` run the logic bench, the OpenROAD flow and the datasheet's plots on their own. The start-up in mismatch was rerun on commit ef04ae1 (the same command as `make startup-mismatch` with seven runs at once): all 40 samples became ready, from 71.9 to 273.1 us, with Vref from 1.2123 to 1.2382 V and the rail at most 1.864 V, so the slowest slow_cold sample leaves only 27 us to the 300 us limit. The 10 ms ramp was rerun on commit b2bf3f3 by `make -j3 ramps-long`, in 21, 22 and 51 minutes at typical, slow_cold and fast_hot beside the CI run: at each corner ready rose once, before the battery reached 2.1 V (592, 881 and 570 us before it at typical, slow_cold and fast_hot), the rail stayed between 1.694 and 1.791 V with ready high and peaked at 1.791 V, and Vref was within 0.055, 0.175 and 0.105% of its final value with ready high. The crossings in records/ were run before the present pre-regulator and soft start, and signoff/pending says what they found.
 
 ## Tools
 

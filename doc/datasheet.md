@@ -58,7 +58,7 @@ Every figure below is given at three corners:
 
 ## Electrical characteristics
 
-The figures come from one run of the project's CI on commit ef04ae1 (`signoff run signoff/rembar.toml`, the run whose results table is in the README). Every bench of that run simulates the extracted bandgap core (capacitance only) with the other leaves as schematics. Min and Max are taken over the three corners and Typ is the typical corner. Where a bench prints several cases (load cases, battery steps, ramps), the worst case of each corner is used, and a range in the Typ column spans the typical corner's cases. A limit marked "own" is the project's own bar, beyond the specification.
+The figures come from one run of the project's CI on commit b2bf3f3 (`signoff run signoff/rembar.toml`, the run whose results table is in the README); an earlier CI run on commit ef04ae1, before the model and the control logic were added, printed the same transistor figures. Every bench of that run simulates the extracted bandgap core (capacitance only) with the other leaves as schematics. Min and Max are taken over the three corners and Typ is the typical corner. Where a bench prints several cases (load cases, battery steps, ramps), the worst case of each corner is used, and a range in the Typ column spans the typical corner's cases. A limit marked "own" is the project's own bar, beyond the specification.
 
 ### Reference
 
@@ -110,7 +110,7 @@ PSRR is vref over vbat, taken in the ready state at every combination of 1 and 1
 | Divider current after ready | share of its current before ready | 1.2e-5 | 2.2e-5 | 6.6e-5 | | 0.01 |
 | Master bias settled within 10% | from the start of the ramp | 8.1 | 13.8 | 21.4 | us | 30 |
 
-A negative ready time on the ramps means that ready rose on the slow ramp before the battery reached 2.1 V, with the rail and Vref already in their bands.
+A negative ready time on the ramps means that ready rose on the slow ramp before the battery reached 2.1 V, with the rail and Vref already in their bands. The 10 ms battery ramp is too long for CI and was run by `make -j3 ramps-long` on commit b2bf3f3 (records/ramps_long-*.txt): ready rose once at each corner, 592, 881 and 570 us before the battery reached 2.1 V at typical, slow_cold and fast_hot, the rail stayed between 1.694 and 1.791 V with ready high, and Vref was within 0.055, 0.175 and 0.105% of its final value with ready high.
 
 ### Battery events
 
@@ -157,7 +157,7 @@ rembar_ctrl (rtl/rembar_ctrl.sv) is the synthesisable logic that the SoC puts be
 | 2 | STATUS | 2 drop_fault | read, write 1 to clear | 0 | Ready fell while the IP was running with enable set |
 | 2 | STATUS | 3 pd | read only | 0 | Present state of the pd pin |
 
-The fault output is the OR of the two fault bits, for an interrupt. A brown-out longer than TIMEOUT raises both faults, and the IP becomes ready again by itself when the battery returns. Control logic (doc/control_logic.md) gives the pins, the sequencer and its verification.
+In the CI run on commit b2bf3f3 the logic bench around the model reported 0 failures and the reset test 0 unknown outputs, and the stock OpenROAD flow on sky130hd, timed at its slow and fast Liberty corners with a 5% derate, left 18307 ns of setup slack, 0.2065 ns of hold slack and no routing violation. The fault output is the OR of the two fault bits, for an interrupt. A brown-out longer than TIMEOUT raises both faults, and the IP becomes ready again by itself when the battery returns. Control logic (doc/control_logic.md) gives the pins, the sequencer and its verification.
 
 ## Typical performance
 
@@ -202,11 +202,10 @@ The GDS and the extracted netlist are built from the script and are not kept in 
 
 rembar_model (model/rembar_model.sv) stands in for the IP in the SoC's logic simulation. It has the IP's pins, with vbat, dvdd, vss and vref as real values, and runs in Icarus Verilog with `iverilog -g2012`. Its Vref follows a fitted polynomial in temperature with its rail, battery and load sensitivities, its battery rejection is two zero-pole sections fitted to the AC response, and it runs the start-up sequence, the drop of ready on a brown-out and the restart through the soft start. The parameters of each corner are written by the model bench from block simulations at that corner, and model/params/ holds the generated copies for typical, slow_cold and fast_hot, which a bench passes as `+rembar_params=FILE`. Real-number model (doc/model.md) gives the equations, the fit and the limits.
 
-The model bench compares the model with the whole IP's transistors at seven temperatures and battery voltages that the fit did not use. In `signoff sim signoff/rembar.toml model` runs at each corner on commit b8e293f, the largest difference in Vref was 0.087 mV at typical, 0.068 mV at slow_cold and 0.37 mV at fast_hot, against a limit of 1.5 mV. The model's Vref at 27 C was 1.2279, 1.2288 and 1.2272 V, and its ready time after the 10 us ramp 103.7, 216.6 and 78.3 us, where the transistors gave 103.6, 216.6 and 82.1 us.
+The model bench compares the model with the whole IP's transistors at seven temperatures and battery voltages that the fit did not use. In `signoff sim signoff/rembar.toml model` runs at each corner on commit b8e293f, the largest difference in Vref was 0.087 mV at typical, 0.068 mV at slow_cold and 0.37 mV at fast_hot, against a limit of 1.5 mV. The model's Vref at 27 C was 1.2279, 1.2288 and 1.2272 V, and its ready time after the 10 us ramp 103.7, 216.6 and 78.3 us, where the transistors gave 103.6, 216.6 and 82.1 us. The CI run on commit b2bf3f3 printed the same model figures: a largest difference of 0.0865, 0.0675 and 0.373 mV, a model Vref of 1.2279, 1.2288 and 1.2272 V and a model ready time of 103.7, 216.6 and 78.3 us at typical, slow_cold and fast_hot. In the same run, the ready detector's delay capacitor planted five times too large moved the model's ready time at slow_cold to 354.7 us, past the 300 us limit, and the model_ready_time row caught it.
 
 ## Limitations
 
 - At slow_cold, after the 1 ms brown-out to 1.6 V, the rail reaches 2.046 V when the battery returns, ready rises twice and Vref is off by 17% with ready high. Every brown-out at typical and fast_hot meets its rows (Design review, DR-20, in doc/design_review.rst).
 - If dvdd is removed while pd is high, the IP stays powered down until dvdd returns with pd low (see pd_hv stays high when dvdd is removed during power-down, doc/failures/levels-dvdd-removal.md).
-- A 10 ms battery ramp has not been run on the present pre-regulator and soft start.
 - In a run on commit ef04ae1, the start-up in 40 fixed-seed mismatch samples (20 at slow_cold, 20 at fast_hot) became ready in 71.9 to 273.1 us, so the slowest slow_cold sample has only 27 us left to the 300 us limit.
