@@ -36,6 +36,7 @@ module rembar_ctrl (
     logic [15:0] count;
     logic        start_fault;
     logic        drop_fault;
+    logic        start_reported;
 
     logic        clear_start;
     logic        clear_drop;
@@ -84,7 +85,7 @@ module rembar_ctrl (
                         state <= OFF;
                     else if (ready_sync)
                         state <= RUNNING;
-                    else if (count != timeout)
+                    else if (count != 16'hffff)
                         count <= count + 16'd1;
                 RUNNING:
                     if (!enable)
@@ -102,9 +103,11 @@ module rembar_ctrl (
     assign pd = (state == OFF);
 
     // Faults
-    // A timeout of zero disables the start-up check.
-    assign timed_out = (state == STARTING) && enable && !ready_sync
-                       && (timeout != 16'd0) && (count + 16'd1 == timeout);
+    // A timeout of zero disables the start-up check. The count is compared as at
+    // least, not equal, so a TIMEOUT lowered under the count during a start still
+    // reports at once; start_reported keeps it to one report a start.
+    assign timed_out = (state == STARTING) && enable && !ready_sync && !start_reported
+                       && (timeout != 16'd0) && ({1'b0, count} + 17'd1 >= {1'b0, timeout});
     assign dropped   = (state == RUNNING) && enable && !ready_sync;
 
     assign clear_start = write && (address == STATUS) && write_data[1];
@@ -112,9 +115,11 @@ module rembar_ctrl (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            start_fault <= 1'b0;
-            drop_fault  <= 1'b0;
+            start_fault    <= 1'b0;
+            drop_fault     <= 1'b0;
+            start_reported <= 1'b0;
         end else begin
+            start_reported <= (state == STARTING) && (start_reported || timed_out);
             if (timed_out)
                 start_fault <= 1'b1;
             else if (clear_start)

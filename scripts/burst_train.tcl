@@ -29,6 +29,74 @@ proc train::figures {output} {
     return $found
 }
 
+# Limits of the burst bench's rows in a signoff configuration, as a dict of
+# figure name to {min max}, an empty string where a side has no bound. The
+# train is held to the same rows as the transistor burst bench.
+proc train::limits {config} {
+    if {![file isfile $config]} {
+        error "no configuration $config"
+    }
+    set handle [open $config]
+    set text [read $handle]
+    close $handle
+    set limits [dict create]
+    set inspec 0
+    set block [dict create]
+    foreach line [concat [split $text \n] {{[[end]]}}] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {$inspec && [dict exists $block figure] && [string match burst.* [dict get $block figure]]} {
+                set bounds {}
+                foreach key {min max} {
+                    lappend bounds [expr {[dict exists $block $key] ? [dict get $block $key] : ""}]
+                }
+                dict set limits [string range [dict get $block figure] 6 end] $bounds
+            }
+            set inspec [expr {$line eq {[[spec]]}}]
+            set block [dict create]
+        } elseif {$inspec && [regexp {^(figure|min|max)\s*=\s*(.*)$} $line -> key value]} {
+            set value [string trim [string trim $value] \"]
+            if {$key ne "figure" && ![string is double -strict $value]} {
+                error "the $key '$value' of a row in [file tail $config] is not a number"
+            }
+            dict set block $key $value
+        }
+    }
+    foreach name {ready_falls dvref_mv vreg_min_v vreg_max_v} {
+        if {![dict exists $limits $name]} {
+            error "[file tail $config] has no row on burst.$name"
+        }
+    }
+    return $limits
+}
+
+# Each limited figure as a line "name = value (limit): met" or "missed"; returns
+# the lines and the count of misses
+proc train::judge {figures limits} {
+    set lines {}
+    set misses 0
+    dict for {name bounds} $limits {
+        if {![dict exists $figures $name]} {
+            error "the train prints no $name"
+        }
+        set value [dict get $figures $name]
+        lassign $bounds low high
+        set words {}
+        set met 1
+        if {$low ne ""} {
+            lappend words "at least $low"
+            if {$value < $low} {set met 0}
+        }
+        if {$high ne ""} {
+            lappend words "at most $high"
+            if {$value > $high} {set met 0}
+        }
+        if {!$met} {incr misses}
+        lappend lines "$name = $value ([join $words {, }]): [expr {$met ? "met" : "missed"}]"
+    }
+    return [list $lines $misses]
+}
+
 proc train::run {root folder} {
     set bench [file join $root benches train burst_train_tb.sv]
     set model [file join $root model rembar_model.sv]
@@ -93,10 +161,27 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "burst-train: $figures"
         exit 1
     }
-    dict for {name value} $figures {
-        lappend lines "$name = $value"
+    if {[catch {
+        set limits [train::limits [file join $root signoff rembar.toml]]
+        train::judge $figures $limits
+    } judged]} {
+        lappend lines "failed: $judged"
+        train::write_record $record $lines
+        puts stderr "burst-train: $judged"
+        exit 1
     }
-    lappend lines "" "wall time: [expr {[clock seconds] - $start}] s"
+    lassign $judged limited misses
+    dict for {name value} $figures {
+        if {![dict exists $limits $name]} {
+            lappend lines "$name = $value"
+        }
+    }
+    lappend lines {*}$limited
+    lappend lines "" "limits: the burst rows of signoff/rembar.toml, $misses missed" \
+        "wall time: [expr {[clock seconds] - $start}] s"
     train::write_record $record $lines
     puts [join $lines \n]
+    if {$misses > 0} {
+        exit 1
+    }
 }

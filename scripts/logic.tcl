@@ -38,6 +38,19 @@ proc logic::simulate {image params log} {
     return $output
 }
 
+# Compiles and runs one bench, echoes its lines that match pattern, and returns
+# the count that it prints as name
+proc logic::bench {folder top sources params pattern name} {
+    set image [compile $folder $top $sources]
+    set output [simulate $image $params [file join $folder $top.log]]
+    foreach line [split $output \n] {
+        if {[string match $pattern $line]} {
+            puts $line
+        }
+    }
+    return [figure $output $name]
+}
+
 proc logic::run {root folder} {
     set rtl [file join $root rtl rembar_ctrl.sv]
     set model [file join $root model rembar_model.sv]
@@ -51,25 +64,8 @@ proc logic::run {root folder} {
     }
     file mkdir $folder
 
-    # Self-checking bench
-    set image [compile $folder ctrl_tb [list $bench $rtl $model]]
-    set output [simulate $image $params [file join $folder ctrl_tb.log]]
-    foreach line [split $output \n] {
-        if {[string match "FAIL *" $line]} {
-            puts $line
-        }
-    }
-    set failures [figure $output failures]
-
-    # Reset test
-    set image [compile $folder reset_tb [list $reset $rtl $model]]
-    set output [simulate $image $params [file join $folder reset_tb.log]]
-    foreach line [split $output \n] {
-        if {[string match "unknown: *" $line]} {
-            puts $line
-        }
-    }
-    set unknowns [figure $output reset_unknowns]
+    set failures [bench $folder ctrl_tb [list $bench $rtl $model] $params "FAIL *" failures]
+    set unknowns [bench $folder reset_tb [list $reset $rtl $model] $params "unknown: *" reset_unknowns]
 
     puts "failures = $failures"
     puts "reset_unknowns = $unknowns"

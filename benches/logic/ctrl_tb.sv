@@ -214,6 +214,30 @@ module ctrl_tb;
         write_register(STATUS, 16'b0110);
         fault_expected = 1'b0;
         wait_cycles(20);
+        check_status("after the low battery cleared", 16'b0001);
+
+        // TIMEOUT lowered under the count during a start that cannot complete
+        write_register(CONTROL, 16'd0);
+        wait_cycles(4);
+        vbat = 1.8;
+        write_register(TIMEOUT, 16'd16);
+        write_register(CONTROL, 16'd1);
+        wait_cycles(10);
+        check_status("long timeout, still starting", 16'b0000);
+        fault_expected = 1'b1;
+        write_register(TIMEOUT, 16'd4);
+        wait_cycles(2);
+        check_status("timeout lowered under the count", 16'b0010);
+        wait_cycles(20);
+        write_register(STATUS, 16'b0010);
+        check_status("start fault reported once a start", 16'b0000);
+
+        // The battery returns
+        move_battery(3.3);
+        wait_ready("return after the lowered timeout", 20, cycles);
+        fault_expected = 1'b0;
+        write_register(TIMEOUT, 16'd16);
+        wait_cycles(20);
         check_status("end", 16'b0001);
 
         $display("failures = %0d", failures);

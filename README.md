@@ -121,7 +121,7 @@ make
 make test
 ```
 
-Runs too long for CI are make targets whose results are kept in records/, failures too: `make crossings` (each block's shortest bench at the crossings of the specification's ranges, `make -j4 crossings` runs four at once), `make startup-mismatch` (the whole IP from the 10 us ramp in 20 fixed-seed mismatch samples at slow_cold and fast_hot), `make ramps-long` (the 10 ms battery ramp at the three corners, `make -j3 ramps-long` runs them at once), `make clamp` (the start-up reference alone over the battery range) and `make burst-train` (the real-number model through 200 radio frames of battery bursts, records/burst-train.txt). `make logic`, `make flow` and `make datasheet` run the logic bench, the OpenROAD flow and the datasheet's plots on their own. The start-up in mismatch was rerun on commit ef04ae1 (the same command as `make startup-mismatch` with seven runs at once): all 40 samples became ready, from 71.9 to 273.1 us, with Vref from 1.2123 to 1.2382 V and the rail at most 1.864 V, so the slowest slow_cold sample leaves only 27 us to the 300 us limit. The 10 ms ramp was rerun on commit b2bf3f3 by `make -j3 ramps-long`, in 21, 22 and 51 minutes at typical, slow_cold and fast_hot beside the CI run: at each corner ready rose once, before the battery reached 2.1 V (592, 881 and 570 us before it at typical, slow_cold and fast_hot), the rail stayed between 1.694 and 1.791 V with ready high and peaked at 1.791 V, and Vref was within 0.055, 0.175 and 0.105% of its final value with ready high. The crossings in records/ were run before the present pre-regulator and soft start, and signoff/pending says what they found.
+Runs too long for CI are make targets whose results are kept in records/, failures too: `make crossings` (each block's shortest bench at the crossings of the specification's ranges, `make -j4 crossings` runs four at once), `make startup-mismatch` (the whole IP from the 10 us ramp in 20 fixed-seed mismatch samples at slow_cold and fast_hot), `make ramps-long` (the 10 ms battery ramp at the three corners, `make -j3 ramps-long` runs them at once), `make clamp` (the start-up reference alone over the battery range) and `make burst-train` (the real-number model through 200 radio frames of battery bursts, held to the limits of the burst bench's rows and failing on a miss, records/burst-train.txt). `make logic`, `make flow` and `make datasheet` run the logic bench, the OpenROAD flow and the datasheet's plots on their own. The start-up in mismatch was rerun on commit ef04ae1 (the same command as `make startup-mismatch` with seven runs at once): all 40 samples became ready, from 71.9 to 273.1 us, with Vref from 1.2123 to 1.2382 V and the rail at most 1.864 V, so the slowest slow_cold sample leaves only 27 us to the 300 us limit. The 10 ms ramp was rerun on commit b2bf3f3 by `make -j3 ramps-long`, in 21, 22 and 51 minutes at typical, slow_cold and fast_hot beside the CI run: at each corner ready rose once, before the battery reached 2.1 V (592, 881 and 570 us before it at typical, slow_cold and fast_hot), the rail stayed between 1.694 and 1.791 V with ready high and peaked at 1.791 V, and Vref was within 0.055, 0.175 and 0.105% of its final value with ready high. The crossings in records/ were run before the present pre-regulator and soft start, and signoff/pending says what they found.
 
 ## Tools
 

@@ -151,7 +151,7 @@ rembar_ctrl (rtl/rembar_ctrl.sv) is the synthesisable logic that the SoC puts be
 | Address | Name | Bits | Access | Reset | Description |
 |---|---|---|---|---|---|
 | 0 | CONTROL | 0 enable | read, write | 1 | The IP runs while enable is set |
-| 1 | TIMEOUT | 15:0 cycles | read, write | 16 (488 us) | Cycles from pd falling until ready must be seen, 0 turns the check off |
+| 1 | TIMEOUT | 15:0 cycles | read, write | 16 (488 us) | Cycles from pd falling until ready must be seen, 0 turns the check off; a value written during a start takes effect at once |
 | 2 | STATUS | 0 ready | read only | 0 | Synchronised ready |
 | 2 | STATUS | 1 start_fault | read, write 1 to clear | 0 | Ready was not seen within TIMEOUT cycles |
 | 2 | STATUS | 2 drop_fault | read, write 1 to clear | 0 | Ready fell while the IP was running with enable set |
