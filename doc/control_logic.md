@@ -46,7 +46,7 @@ The logic bench (benches/logic/ctrl_tb.sv) runs rembar_ctrl around the real-numb
 
 The flow bench (scripts/flow.tcl, `make flow`) takes rembar_ctrl through the stock OpenROAD flow on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners in one run, a 5% derate in flow/constraint.sdc, and timing repair after the clock tree at both corners. It prints the worst setup and hold slack of the two corners and the detailed router's violations. The work folders go to the run folder of signoff, or to build/flow.
 
-These figures come from `signoff sim signoff/rembar.toml logic --corner typical` and `signoff sim signoff/rembar.toml flow --corner typical` on the RTL with the held-at-least timeout (the commit after a4d0911).
+These figures come from `signoff sim signoff/rembar.toml logic --corner typical` and `signoff sim signoff/rembar.toml flow --corner typical` on the RTL with the held-at-least timeout (commit b18f406).
 
 | Figure | Result |
 |---|---|
