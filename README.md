@@ -26,7 +26,7 @@ The SoC drives pd and watches ready through the control logic rembar_ctrl (rtl/)
 
 ## Results
 
-Every figure below was printed by one run of `bash .ci/run` on a clean clone of commit b2bf3f3 with an empty HOME (`signoff run signoff/rembar.toml` inside it). typical is tt, 3.3 V, 27 C; slow_cold is ss, 2.1 V, -40 C with high resistors and capacitors; fast_hot is ff, 3.6 V, 125 C with low ones. Every bench simulates the extracted bandgap core (capacitance only) with the other leaves as schematics. Where a bench prints several cases, the range is shown. The project's own rows are marked "own". That run ended in SIGNOFF OPEN with 51 of 55 items met: every row is met at every corner except the four rows of the brown-out at slow_cold, which stand in signoff/pending.
+Every figure below was printed by one run of `bash .ci/run` on a clean clone of commit d7168d5 with an empty HOME (`signoff run signoff/rembar.toml` inside it). typical is tt, 3.3 V, 27 C; slow_cold is ss, 2.1 V, -40 C with high resistors and capacitors; fast_hot is ff, 3.6 V, 125 C with low ones. Every bench simulates the extracted bandgap core (capacitance only) with the other leaves as schematics. Where a bench prints several cases, the range is shown. The project's own rows are marked "own". That run ended in SIGNOFF OPEN with 51 of 55 items met: every row is met at every corner except the four rows of the brown-out at slow_cold, which stand in signoff/pending.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -77,12 +77,12 @@ Every figure below was printed by one run of `bash .ci/run` on a clean clone of 
 | Control logic bench around the model, failures | 0 | 0 | | | logic |
 | Control logic outputs unknown after reset | 0 | 0 | | | logic |
 | Control logic setup slack, slow and fast Liberty corners, 5% derate (ns) | 0 or more | 18307 | | | flow |
-| Control logic hold slack, the same (ns) | 0 or more | 0.2065 | | | flow |
+| Control logic hold slack, the same (ns) | 0 or more | 0.2094 | | | flow |
 | Control logic detailed routing violations | 0 | 0 | | | flow |
 
 A negative ramp time means that ready rose before the battery reached 2.1 V on the slow ramp, with the rail and Vref already in their bands. The brown-out at slow_cold is a fault of the circuit (doc/design_review.rst, DR-20). Every start-up of the whole IP runs with solver steps of at most 0.1 us, and the tc bench starts the IP once at the corner's temperature and then steps the temperature out to each end of the range, so each point is the ready state warmed or cooled from the one before (doc/failures/start-up-step-limit.md, tc-start-up-per-temperature.md).
 
-The logic and flow benches have no transistor corner: the logic bench and reset test run rembar_ctrl around the model in Icarus, and the flow times the slow and fast Liberty corners of sky130hd in one run, so their figures stand in the typical column. The core alone is signed off by `signoff run signoff/rembar_core.toml`, which ended in SIGNOFF PASS in the same CI run: DRC clean in KLayout's deck and Magic's rules, LVS match, and Vref of the core alone from 1.2202 to 1.2280 V at its three corners on the extracted netlist (doc/layout.md). The same run caught the four planted faults: a slipped digit in the pre-regulator's divider (caught by rail_ready), control logic that honours a new enable before ready has fallen (logic_bench), and the ready detector's delay capacitor drawn five times too large (model_ready_time at slow_cold), 3 of 3 in 267 s; and the drawn core's mirror cells abutted under the tap spacing (DRC), 1 of 1. The project's own tests gave 304 passed and 0 failed. The spec stage took 2374 s, and the whole run 45 minutes on the 8 cores of this machine while the three 10 ms ramps of records/ ran beside it.
+The logic and flow benches have no transistor corner: the logic bench and reset test run rembar_ctrl around the model in Icarus, and the flow times the slow and fast Liberty corners of sky130hd in one run, so their figures stand in the typical column. The core alone is signed off by `signoff run signoff/rembar_core.toml`, which ended in SIGNOFF PASS in the same CI run: DRC clean in KLayout's deck and Magic's rules, LVS match, and Vref of the core alone from 1.2202 to 1.2280 V at its three corners on the extracted netlist (doc/layout.md). The same run caught the four planted faults: a slipped digit in the pre-regulator's divider (caught by rail_ready), control logic that honours a new enable before ready has fallen (logic_bench), and the ready detector's delay capacitor drawn five times too large (model_ready_time at slow_cold), 3 of 3 in 277 s; and the drawn core's mirror cells abutted under the tap spacing (DRC), 1 of 1. The project's own tests gave 320 passed and 0 failed. The spec stage took 1598 s, and the whole run 32 minutes on the 8 cores of this machine. An earlier CI run on commit b2bf3f3, before the control logic's timeout change, printed the same figures except a hold slack of 0.2065 ns.
 
 ngspice drops the temperature coefficient and the thermal noise of the res_xhigh_po body (doc/kit-res-xhigh-po.md). The locked tc and noise rows run on the kit's model as ngspice runs it, and tc_restored, loadreg_restored and the noise bench's second figure run on a linear copy of the resistor with the kit's coefficients (benches/common/res_xhigh_po_linear.spice). What is not built or not met stands in signoff/pending.
 

@@ -58,7 +58,7 @@ Every figure below is given at three corners:
 
 ## Electrical characteristics
 
-The figures come from one run of the project's CI on commit b2bf3f3 (`signoff run signoff/rembar.toml`, the run whose results table is in the README); an earlier CI run on commit ef04ae1, before the model and the control logic were added, printed the same transistor figures. Every bench of that run simulates the extracted bandgap core (capacitance only) with the other leaves as schematics. Min and Max are taken over the three corners and Typ is the typical corner. Where a bench prints several cases (load cases, battery steps, ramps), the worst case of each corner is used, and a range in the Typ column spans the typical corner's cases. A limit marked "own" is the project's own bar, beyond the specification.
+The figures come from one run of the project's CI on commit d7168d5 (`signoff run signoff/rembar.toml`, the run whose results table is in the README); earlier CI runs on commits ef04ae1 (before the model and the control logic were added) and b2bf3f3 printed the same transistor figures. Every bench of that run simulates the extracted bandgap core (capacitance only) with the other leaves as schematics. Min and Max are taken over the three corners and Typ is the typical corner. Where a bench prints several cases (load cases, battery steps, ramps), the worst case of each corner is used, and a range in the Typ column spans the typical corner's cases. A limit marked "own" is the project's own bar, beyond the specification.
 
 ### Reference
 
@@ -157,7 +157,7 @@ rembar_ctrl (rtl/rembar_ctrl.sv) is the synthesisable logic that the SoC puts be
 | 2 | STATUS | 2 drop_fault | read, write 1 to clear | 0 | Ready fell while the IP was running with enable set |
 | 2 | STATUS | 3 pd | read only | 0 | Present state of the pd pin |
 
-In the CI run on commit b2bf3f3 the logic bench around the model reported 0 failures and the reset test 0 unknown outputs, and the stock OpenROAD flow on sky130hd, timed at its slow and fast Liberty corners with a 5% derate, left 18307 ns of setup slack, 0.2065 ns of hold slack and no routing violation. The fault output is the OR of the two fault bits, for an interrupt. A brown-out longer than TIMEOUT raises both faults, and the IP becomes ready again by itself when the battery returns. Control logic (doc/control_logic.md) gives the pins, the sequencer and its verification.
+In the CI run on commit d7168d5 the logic bench around the model reported 0 failures and the reset test 0 unknown outputs, and the stock OpenROAD flow on sky130hd, timed at its slow and fast Liberty corners with a 5% derate, left 18307 ns of setup slack, 0.2094 ns of hold slack and no routing violation. The fault output is the OR of the two fault bits, for an interrupt. A brown-out longer than TIMEOUT raises both faults, and the IP becomes ready again by itself when the battery returns. Control logic (doc/control_logic.md) gives the pins, the sequencer and its verification.
 
 ## Typical performance
 
@@ -202,7 +202,7 @@ The GDS and the extracted netlist are built from the script and are not kept in 
 
 rembar_model (model/rembar_model.sv) stands in for the IP in the SoC's logic simulation. It has the IP's pins, with vbat, dvdd, vss and vref as real values, and runs in Icarus Verilog with `iverilog -g2012`. Its Vref follows a fitted polynomial in temperature with its rail, battery and load sensitivities, its battery rejection is two zero-pole sections fitted to the AC response, and it runs the start-up sequence, the drop of ready on a brown-out and the restart through the soft start. The parameters of each corner are written by the model bench from block simulations at that corner, and model/params/ holds the generated copies for typical, slow_cold and fast_hot, which a bench passes as `+rembar_params=FILE`. Real-number model (doc/model.md) gives the equations, the fit and the limits.
 
-The model bench compares the model with the whole IP's transistors at seven temperatures and battery voltages that the fit did not use. In `signoff sim signoff/rembar.toml model` runs at each corner on commit b8e293f, the largest difference in Vref was 0.087 mV at typical, 0.068 mV at slow_cold and 0.37 mV at fast_hot, against a limit of 1.5 mV. The model's Vref at 27 C was 1.2279, 1.2288 and 1.2272 V, and its ready time after the 10 us ramp 103.7, 216.6 and 78.3 us, where the transistors gave 103.6, 216.6 and 82.1 us. The CI run on commit b2bf3f3 printed the same model figures: a largest difference of 0.0865, 0.0675 and 0.373 mV, a model Vref of 1.2279, 1.2288 and 1.2272 V and a model ready time of 103.7, 216.6 and 78.3 us at typical, slow_cold and fast_hot. In the same run, the ready detector's delay capacitor planted five times too large moved the model's ready time at slow_cold to 354.7 us, past the 300 us limit, and the model_ready_time row caught it.
+The model bench compares the model with the whole IP's transistors at seven temperatures and battery voltages that the fit did not use. In `signoff sim signoff/rembar.toml model` runs at each corner on commit b8e293f, the largest difference in Vref was 0.087 mV at typical, 0.068 mV at slow_cold and 0.37 mV at fast_hot, against a limit of 1.5 mV. The model's Vref at 27 C was 1.2279, 1.2288 and 1.2272 V, and its ready time after the 10 us ramp 103.7, 216.6 and 78.3 us, where the transistors gave 103.6, 216.6 and 82.1 us. The CI run on commit d7168d5 printed the same model figures: a largest difference of 0.0865, 0.0675 and 0.373 mV, a model Vref of 1.2279, 1.2288 and 1.2272 V and a model ready time of 103.7, 216.6 and 78.3 us at typical, slow_cold and fast_hot. In the same run, the ready detector's delay capacitor planted five times too large moved the model's ready time at slow_cold to 354.7 us, past the 300 us limit, and the model_ready_time row caught it.
 
 ## Limitations
 
